@@ -8,11 +8,12 @@ LEAVES   := $(patsubst leaf/%.spice,%,$(wildcard leaf/*.spice))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/botquil*.toml)
 
-.PHONY: all schematics netlist test signoff typical open-loop clean
+.PHONY: all schematics netlist test signoff typical open-loop low-rs crossings clean
 
-all: netlist cosim
+all: netlist cosim gds
 
 include rtl/Makefile.cosim
+include layout/Makefile.layout
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -42,7 +43,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for config in signoff/botquil.toml; do signoff run $$config || exit 1; done
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # The channel at typical, skew +1, closed loop and open loop
 typical: all
@@ -50,6 +51,15 @@ typical: all
 
 open-loop: all
 	signoff sim signoff/botquil.toml open_loop --corner typical --at skew=1
+
+# The smallest electrode series resistance at fast, skew +1: residual, largest
+# terminal voltage and largest device voltage
+low-rs: all
+	signoff sim signoff/botquil.toml loop_low_rs --corner fast --at skew=1 --out build/signoff/low_rs
+
+# The block benches at the specification's crossings
+crossings: all
+	signoff run signoff/botquil_crossings.toml
 
 clean:
 	rm -rf build

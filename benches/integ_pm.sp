@@ -4,9 +4,14 @@
 * Supplies and bias
 * ----------------------------------------------------------------------------
 VDDH    vddh   0      {vdd}
-VMID    vmid   0      1.6
-IBAMP   vddh   ibamp  2u
-RBAMP   vddh   ibamp  100meg
+IREF    vddh   iref   2u
+RIREF   vddh   iref   100meg
+XBIAS   vddh 0 iref vb vcas vmid vrst ibamp ibcor botquil_bias
+
+* The array's reference unit is the bias diode on VB. The bit drains sit at
+* the level that their cascodes leave them.
+XARRAY  0 vb vb bits bits bits bits bits bits botquil_dac_array
+VBITS   bits   0      0.5
 
 * ----------------------------------------------------------------------------
 * Controls, held at DC and set per configuration
@@ -17,14 +22,26 @@ VFLOAT  float  0      0
 VSWAP   swap   0      0
 VCLR    clr    0      0
 
+* Second phase at code 63: VAR connects VCTRL to the input pair of the
+* correction sink and of its replica, the larger of the two loads.
+VON     on     0      {vdd}
+VFIX    fix    0      0
+VVAR    var    0      {vdd}
+
 * ----------------------------------------------------------------------------
 * Amplifier, SC integrator and loads
 * ----------------------------------------------------------------------------
 XAMP    vddh 0 vmid sum ampout ibamp botquil_erramp
 XSCINT  vddh 0 v1 v2 vmid sum vctrl sample step float swap clr botquil_scint
 
-XCGATE  vctrl  0      cap_cmim w=14.14u l=14.14u
+XCSINK  vddh 0 sink vctrl vmid ibcor vcas fix var botquil_csink
+VSINK   sink   0      1.5
+XREP    vddh 0 repout vb vcas vctrl vmid ibcor on on on on on on fix var botquil_replica
+VREP    repout 0      1.3
 XCWIRE  vctrl  0      cparasitic c=100f
+
+* The 30 pF integrators are AC shorts here, so the replica output sees a
+* source at their level.
 XC1     v1     0      cap_cmim w=141.4u l=141.4u
 XC2     v2     0      cap_cmim w=141.4u l=141.4u
 RV1     v1     vint   1g

@@ -85,7 +85,7 @@ RCLR    cclr    clr    1k
 
 .control
 set noaskquit
-tran 50n $&tstop
+tran 50n $&tstop 0 1u
 
 * States and inputs
 let v_state = vector(6)

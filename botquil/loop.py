@@ -8,7 +8,7 @@ their figures, starts the whole channel from it, and measures four periods.
 Works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a signoff
 command bench, or in any folder given the same variables.
 
-    python3 -m botquil.loop [--open-loop] [--offset-mv 200]
+    python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--rs 10] [--blocks-only]
 """
 import argparse
 import os
@@ -29,6 +29,8 @@ PERIODS = 4
 RESET_RELEASE = 15e-6
 FIRST_EDGE = 20e-6
 HANDOVER_FLOOR = 20e-3
+MAX_STEP = 2e-6
+RS = 5e3
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -123,7 +125,7 @@ def loop_blocks(figures):
                         a=figures["scint_a"], e=figures["scint_e_mv"] * 1e-3, rho=figures["scint_rho"])
 
 
-def channel_body(setting, edges, figures, start, loop_enable):
+def channel_body(setting, edges, figures, start, loop_enable, rs=RS):
     """The whole channel with its sequencer, clock, electrode and start state."""
     stop = edges[PERIODS * clock.PERIOD_CYCLES] + 5e-6
     vmid, reset = figures["vmid"], figures["v_reset"]
@@ -158,7 +160,7 @@ def channel_body(setting, edges, figures, start, loop_enable):
         "",
         "* electrode, Rs in series with Cw parallel to Rw",
         "VMEB   eb eb_tissue 0",
-        "RS     eb_tissue e_mid 5k",
+        f"RS     eb_tissue e_mid {rs:.6g}",
         "CW     e_mid ea 100n",
         "RW     e_mid ea 1meg",
         "",
@@ -170,9 +172,10 @@ def channel_body(setting, edges, figures, start, loop_enable):
         f".ic v(xdut.v1)={reset:.6f} v(xdut.v2)={reset:.6f}",
         "",
         "* The Cs plates float between steps, so the operating point needs a shunt.\n"
-        "* A reltol of 1e-4 stops source stepping from finding the operating point.",
-        ".options method=gear rshunt=1e13 gmin=1e-15",
-        f".tran 0.1u {stop:.9g} 0 0.5u",
+        "* A reltol of 1e-4 stops source stepping from finding the operating point.\n"
+        "* The idle cycles carry only clock edges, so the largest step is 2 us.",
+        ".options method=gear rshunt=1e13 gmin=1e-15 klu",
+        f".tran 0.1u {stop:.9g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
         "save " + " ".join(COLUMNS),
@@ -203,8 +206,9 @@ def measure(setting, data, edges, blocks, start):
     figures["agreement_na"] = abs(figures["residual_signed_na"] - model * 1e9)
     window = (data["time"] >= starts[1]) & (data["time"] <= starts[-1])
     span = starts[-1] - starts[1]
+    # IREF runs from VDDH, so the 2 uA reference is already in VDDH's current
     supply = -(trapezoid(data["i(vddh)"][window], data["time"][window])
-               + trapezoid(data["i(vddl)"][window], data["time"][window])) / span + 2e-6
+               + trapezoid(data["i(vddl)"][window], data["time"][window])) / span
     stimulation = trapezoid(np.abs(data["i(vmeb)"][window]), data["time"][window]) / span
     figures["supply_ua"] = (supply - stimulation) * 1e6
     figures["terminal_max_v"] = float(max(data["v(ea)"].max(), data["v(eb)"].max()))
@@ -231,15 +235,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--open-loop", action="store_true", help="LOOP_EN low, correction held at 4 uA")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="start this far from the settled state")
+    parser.add_argument("--rs", type=float, default=RS, help="electrode series resistance, Ohm")
+    parser.add_argument("--blocks-only", action="store_true", help="block benches and loop gain, no channel run")
     options = parser.parse_args()
     try:
         setting = Setting()
         figures = block_figures(setting)
         blocks = loop_blocks(figures)
+        if options.blocks_only:
+            for name in BLOCK_FIGURES + SCINT_FIGURES:
+                print(f"{name} = {figures[name]:.6g}")
+            print(f"loop_gain = {orbit.loop_gain(blocks):.6g}")
+            return 0
         first, _ = orbit.settled_pair(blocks, setting.skew)
         start = 0.0 if options.open_loop else first + options.offset_mv * 1e-3
         edges = clock.rising_edges(FIRST_EDGE, PERIODS * clock.PERIOD_CYCLES, setting.skew, PERIODS)
-        body, stop = channel_body(setting, edges, figures, start, not options.open_loop)
+        body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs)
         stage_cosim(setting)
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)

@@ -9,9 +9,9 @@
 * Cs has its top plate on the summing-node side (plate B), so the larger
 * bottom-plate parasitic is charged from V1 and VMID only.
 XCS1  platb    plata                      cap_cmim     w=57.74u l=57.74u                  ; 5 pF half of Cs
-XCS2  platb    plata                      cap_cmim     w=57.74u l=57.74u                  ; 5 pF half of Cs, Cs/Cf = 20
-XCF1  platp    platq                      cap_cmim     w=12.91u l=12.91u                  ; 0.25 pF half of Cf
-XCF2  platq    platp                      cap_cmim     w=12.91u l=12.91u                  ; anti-parallel half balances the plate parasitics
+XCS2  platb    plata                      cap_cmim     w=57.74u l=57.74u                  ; 5 pF half of Cs, Cs/Cf = 22
+XCF1  platp    platq                      cap_cmim     w=12.25u l=12.25u                  ; 0.225 pF half of Cf, L at least 0.6 at slow
+XCF2  platq    platp                      cap_cmim     w=12.25u l=12.25u                  ; anti-parallel half balances the plate parasitics
 
 * Wire loads
 XCW1  SUM      VSS                        cparasitic   c=20f
