@@ -29,6 +29,16 @@ VEB    eb_open    0  1.6
 VSKO   sink_open  0  0
 XOPEN  vddh_open vss ea_open eb_open sink_open vddh_open vddh_open vss vss  botquil_bridge
 
+* ----------------------------------------------------------------------------
+* Isolated p-well junction
+* ----------------------------------------------------------------------------
+* The leaf's isolbox passes its current from VDDH into SINK, not through a
+* terminal, so a copy of it is measured here alone at the open bridge's bias.
+* The box is 14 um by 22 um over its ring (about 240 um2 of p-well inside,
+* 64 um of edge), which holds the two switches and their gate pull-downs.
+VPW    pwell  0  0
+XISO   pwell vddh_open vss isolbox l=14u w=22u
+
 .options reltol=1e-4
 .csparam high_level={vdd}
 
@@ -36,14 +46,20 @@ XOPEN  vddh_open vss ea_open eb_open sink_open vddh_open vddh_open vss vss  botq
 op
 let hs_cathodic = high_level - v(eb)
 let ls_cathodic = v(ea) - v(sink)
-let hs_leak     = -i(vddo) / 2
-let ls_leak     = i(vsko) / 2
+* Open terminal EA: its high side and well selector, and its low side
+let hs_leak     = abs(@n.xopen.xm1.nsg13_hv_pmos[ids]) + abs(@n.xopen.xm1.nsg13_hv_pmos[idb])
++               + abs(@n.xopen.xm1.nsg13_hv_pmos[isb]) + abs(@n.xopen.xm6.nsg13_hv_pmos[ids])
++               + abs(@n.xopen.xm6.nsg13_hv_pmos[idb]) + abs(@n.xopen.xm6.nsg13_hv_pmos[isb])
+let ls_leak     = abs(@n.xopen.xm3.nsg13_hv_nmos[ids]) + abs(@n.xopen.xm3.nsg13_hv_nmos[idb])
++               + abs(@n.xopen.xm3.nsg13_hv_nmos[isb])
 let net_leak    = i(vea)
+let pwell_leak  = i(vpw)
 set hs_cathodic = $&hs_cathodic
 set ls_cathodic = $&ls_cathodic
 set hs_leak     = $&hs_leak
 set ls_leak     = $&ls_leak
 set net_leak    = $&net_leak
+set pwell_leak  = $&pwell_leak
 
 * Anodic phase
 alter ILOAD dc=-130u
@@ -61,6 +77,7 @@ let leak_hs_na  = 1e9 * $hs_leak
 let leak_ls_na  = 1e9 * $ls_leak
 let leak_net_na = 1e9 * $net_leak
 let leak_off_na = 1e9 * (abs($hs_leak) + abs($ls_leak))
+let pwell_leak_na = 1e9 * $pwell_leak
 
 echo "hs_drop_mv = $&hs_drop_mv"
 echo "ls_drop_mv = $&ls_drop_mv"
@@ -68,6 +85,7 @@ echo "leak_off_na = $&leak_off_na"
 echo "leak_hs_na = $&leak_hs_na"
 echo "leak_ls_na = $&leak_ls_na"
 echo "leak_net_na = $&leak_net_na"
+echo "pwell_leak_na = $&pwell_leak_na"
 .endc
 
 .end

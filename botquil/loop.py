@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import clock, ngspice, orbit, residual
+from . import clock, ngspice, orbit, residual, stress
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIODS = 4
@@ -42,6 +42,32 @@ BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_tot", "r_inc", "k_d
 SCINT_FIGURES = ["scint_a", "scint_e_mv", "scint_rho"]
 COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(ea)", "v(eb)",
            "v(xdut.v1)", "v(xdut.v2)"]
+
+
+def _node(name):
+    return "0" if name == "0" else f"v({name})"
+
+
+def _bridge_side(side, terminal):
+    """Devices of one bridge side: high side, well selection, low side and its gate driver."""
+    well, gate, low, driver, control, high = (f"xdut.xbridge.w{side}", f"xdut.xbridge.gl{side}", f"xdut.l{side}",
+                                              f"xdut.xbridge.l{side}n", f"xdut.h{side}_n", "vddh")
+    sink = "xdut.sink"
+    return {f"high_{side}": (terminal, control, high, well), f"well_{side}_low": (well, terminal, high, well),
+            f"well_{side}_high": (well, high, terminal, well), f"well_{side}_closed": (well, control, high, well),
+            f"low_{side}": (terminal, gate, sink, sink), f"driver_{side}_pull": (driver, low, high, high),
+            f"driver_{side}_sink": (driver, low, "0", "0"), f"gate_{side}_up": (gate, driver, high, high),
+            f"gate_{side}_sink": (gate, driver, sink, sink), f"gate_{side}_follow": (gate, low, sink, high)}
+
+
+# Every device of the bridge and the sink's output devices, drain gate source body
+STRESS_DEVICES = {name: tuple(_node(n) for n in nodes) for name, nodes in {
+    **_bridge_side("a", "ea"), **_bridge_side("b", "eb"),
+    "isolation": ("xdut.sink", "vddh", "0"),
+    **{f"cascode_{bit}": ("xdut.sink", f"xdut.xcas.g{bit}", f"xdut.b{bit}", "0") for bit in range(6)},
+    "correction_cascode": ("xdut.sink", "xdut.xcsink.gc", "xdut.xcsink.outm", "0"),
+}.items()}
+STRESS_COLUMNS = sorted({node for nodes in STRESS_DEVICES.values() for node in nodes if node != "0"} - set(COLUMNS))
 
 
 class Setting:
@@ -178,11 +204,11 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS):
         f".tran 0.1u {stop:.9g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(COLUMNS),
+        "save " + " ".join(COLUMNS + STRESS_COLUMNS),
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata channel.txt " + " ".join(COLUMNS),
+        "wrdata channel.txt " + " ".join(COLUMNS + STRESS_COLUMNS),
         "echo botquil_run_complete",
         ".endc",
     ]
@@ -212,6 +238,9 @@ def measure(setting, data, edges, blocks, start):
     stimulation = trapezoid(np.abs(data["i(vmeb)"][window]), data["time"][window]) / span
     figures["supply_ua"] = (supply - stimulation) * 1e6
     figures["terminal_max_v"] = float(max(data["v(ea)"].max(), data["v(eb)"].max()))
+    figures["terminal_min_v"] = float(min(data["v(ea)"].min(), data["v(eb)"].min()))
+    figures["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
+    print(f"largest device voltage across {worst}")
     figures["loop_gain"] = orbit.loop_gain(blocks)
     figures["state_a_mv"] = first * 1e3
     figures["state_b_mv"] = second * 1e3
@@ -255,7 +284,7 @@ def main():
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
         ngspice.figures(log, [])
-        data = ngspice.table(setting.folder / "channel.txt", COLUMNS, stop)
+        data = ngspice.table(setting.folder / "channel.txt", COLUMNS + STRESS_COLUMNS, stop)
         result = measure(setting, data, edges, blocks, start)
         result["channel_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     except (ngspice.SimulationError, ValueError, np.linalg.LinAlgError) as error:

@@ -147,18 +147,30 @@ Fix
 
 Symptom
    terminal_max_v is 4.01 V at the fast corner (VDDH 3.6 V, loop bench, signoff
-   sim). The first sample
-   above 3.6 V is at 40.02 us, just after LO_A closes in cycle 1 of the first
-   period with the sink still off.
+   sim). In the typical run at skew +1, EB reaches 3.565 V at the onset of
+   period 1's anodic phase, and the electrode current swings to -177 uA for
+   about 0.5 us.
 
 Cause
-   Not confirmed by a run. The suspected cause is that the electrode floats
-   between pulses with only the open switches' capacitance holding its common
-   mode, so the low side's gate edge lifts it until a drain junction of the
-   open high side clamps it.
+   Found with the bridge_onset bench (signoff sim at typical, slow and fast).
+   The level shifter's OUT lags its OUT_N by about 13 ns, so a high side
+   closes before the sink. The terminal on the low side then rises to VDDH
+   plus the 0.26 V that the first phase left on Cw (0.36 V with drift), and
+   the open high side on it conducts in reverse through its channel: 176 pC a
+   phase at fast with Rs = 10 Ohm, 44 nA of residual that the replica never
+   sees. At the end of a phase the sink stops 13 ns before the high side
+   opens, and the kick lifts the floating terminal to 3.84 V against an open
+   low side whose gate is at VSS.
 
 Fix
-   Not closed. It stands in signoff/pending as terminal_voltage.
+   Each high side has its n-well selected to the higher of VDDH and its
+   terminal, with 0.49 pF holding the well, and is 0.8 um long. An open low
+   side has its gate on SINK instead of VSS. The reverse charge fell to 4.2 pC
+   (1.05 nA) and the largest device voltage to 3.6155 V at fast with 10 Ohm.
+   The terminal itself still rises above VDDH (4.02 V at fast with 10 Ohm),
+   which the requirement allows, since no device sees it. The 15.5 mV left
+   over 3.6 V are sub-nanosecond overshoots of the gate nodes, listed in
+   signoff/pending as bridge_onset_stress.
 
 11. Offset start tracks the loop equation poorly at slow
 --------------------------------------------------------
@@ -177,3 +189,49 @@ Cause
 
 Fix
    Not closed. It stands in signoff/pending with its best figure.
+
+12. Loop gain under its range at slow
+-------------------------------------
+
+Symptom
+   The block benches gave L = 0.571 at slow (0.81 at typical, 1.20 at fast),
+   under the planned 0.6 to 1.4 (loop bench, signoff sim).
+
+Cause
+   The correction slope g falls to 3.9 uA/V at slow, cold, where the
+   degeneration resistor is at its wcs value and the pair's 2/gm is larger.
+
+Fix
+   Cf from 0.5 pF to 0.45 pF, which raises a by 11 %. L is 0.634 / 0.902 /
+   1.331 at slow, typical and fast (block benches of the loop bench, signoff
+   sim), and loop_gain_range holds it.
+
+13. Supply current read 2 uA high
+---------------------------------
+
+Symptom
+   supply_ua read 31.7 uA at typical, while VDDH less the electrode current
+   averaged 29.7 uA over periods 2 to 4.
+
+Cause
+   The measurement added the 2 uA bench reference to a VDDH current that
+   already carried it, because IREF runs from VDDH.
+
+Fix
+   The reference is counted once, in VDDH's own current.
+
+14. SC block bench took most of a loop run's set-up
+---------------------------------------------------
+
+Symptom
+   The SC integrator bench took about 2.5 minutes of every loop run, so 12
+   loop runs spent 30 CPU minutes on it.
+
+Cause
+   With no largest step given, ngspice held the step to the 50 ns print step
+   over 12 ms of mostly idle periods.
+
+Fix
+   A largest step of 1 us. a, e and rho moved by under 0.01 % (13.229 to
+   13.230, -26.843 to -26.835 mV, 1.0148 to 1.0147 at typical), and the bench
+   takes 25 s.

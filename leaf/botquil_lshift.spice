@@ -1,7 +1,7 @@
 * ============================================================================
 * botquil_lshift.spice  Fail-safe 1.2 V to 3.3 V level shifter
 * ============================================================================
-.subckt botquil_lshift VDDL VDDH VSS IN OUT OUT_N
+.subckt botquil_lshift VDDL VDDH VSS IN OFF OUT OUT_N
 
 * Input inverter
 XM1  in_n    IN      VDDL   VDDL sg13_lv_pmos w=0.3u l=1u    ng=1 ; long against leakage at 85 C
@@ -25,33 +25,15 @@ XM8  out_b   hold    VDDH   VDDH sg13_hv_pmos w=0.6u l=0.4u  ng=1 ; small, drive
 XM9  OUT     out_b   VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; 1 pF edge in about 10 ns
 XM10 OUT     out_b   VDDH   VDDH sg13_hv_pmos w=2u   l=0.4u  ng=1 ; 1 pF edge in about 10 ns
 XM11 outn_b  hold_n  VSS    VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 ; small, drives one 6 fF driver
-XM12 outn_b  hold_n  VDDH   VDDH sg13_hv_pmos w=0.6u l=0.4u  ng=1 ; small, drives one 6 fF driver
+XM12 outn_b  hold_n  nor_p  VDDH sg13_hv_pmos w=0.3u l=0.4u  ng=1 ; half of XM8, so OFF kicks hold_n less
 XM13 OUT_N   outn_b  VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; 1 pF edge in about 10 ns
 XM14 OUT_N   outn_b  VDDH   VDDH sg13_hv_pmos w=2u   l=0.4u  ng=1 ; 1 pF edge in about 10 ns
 
-* Bias divider
-* Three diodes of five 10 um devices each hold the divider to 4 to 30 nA over corners.
-XM15 top1    bias_p  VDDH   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 1 of 5
-XM16 top2    bias_p  top1   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 2 of 5
-XM17 top3    bias_p  top2   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 3 of 5
-XM18 top4    bias_p  top3   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 4 of 5
-XM19 bias_p  bias_p  top4   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 5 of 5
-XM20 mid1    mid     bias_p VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 1 of 5
-XM21 mid2    mid     mid1   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 2 of 5
-XM22 mid3    mid     mid2   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 3 of 5
-XM23 mid4    mid     mid3   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 4 of 5
-XM24 mid     mid     mid4   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; divider current, 5 of 5
-XM25 mid     mid     low1   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1 ; divider current, 1 of 5
-XM26 low1    mid     low2   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1 ; divider current, 2 of 5
-XM27 low2    mid     low3   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1 ; divider current, 3 of 5
-XM28 low3    mid     low4   VSS  sg13_hv_nmos w=0.3u l=10u   ng=1 ; divider current, 4 of 5
-XM29 low4    mid     VSS    VSS  sg13_hv_nmos w=0.3u l=10u   ng=1 ; divider current, 5 of 5
-
-* Supply sense
-* XM31 has its source on VDDL, so it conducts only once VDDL has fallen near 0 V.
-XM30 sense   bias_p  VDDH   VDDH sg13_hv_pmos w=0.3u l=10u   ng=1 ; copies 5x divider current
-XM31 sense   mid     VDDL   VSS  sg13_hv_nmos w=1.2u l=10u   ng=1 ; 4x XM30 when VDDL is 0 V
-XM32 sense_n sense   VSS    VSS  sg13_hv_nmos w=0.3u l=1u    ng=1 ; minimum, static inverter
-XM33 sense_n sense   VDDH   VDDH sg13_hv_pmos w=0.3u l=1u    ng=1 ; minimum, static inverter
-XM34 hold    sense_n VSS    VSS  sg13_hv_nmos w=0.3u l=1u    ng=1 ; full gate drive beats XM6
+* Off state
+* With OFF high the latch is pulled to OUT low, and outn_b is a NOR of hold_n
+* and OFF. The NOR is needed because IN at 0.8 to 1 V still flips hold_n
+* against XM5, which would close a high side while OFF is asserted.
+XM15 hold    OFF     VSS    VSS  sg13_hv_nmos w=0.3u l=1u    ng=1 ; full gate drive beats XM6
+XM16 nor_p   OFF     VDDH   VDDH sg13_hv_pmos w=0.6u l=0.4u  ng=1 ; twice XM12, keeps its edge
+XM17 outn_b  OFF     VSS    VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 ; holds OUT_N high while OFF
 .ends botquil_lshift

@@ -8,26 +8,27 @@
 * ----------------------------------------------------------------------------
 * Level shifters, 1.2 V controls to VDDH
 * ----------------------------------------------------------------------------
-XLS_DAC_ON0    VDDL VDDH VSS DAC_ON0    on0     on0_n    botquil_lshift
-XLS_DAC_ON1    VDDL VDDH VSS DAC_ON1    on1     on1_n    botquil_lshift
-XLS_DAC_ON2    VDDL VDDH VSS DAC_ON2    on2     on2_n    botquil_lshift
-XLS_DAC_ON3    VDDL VDDH VSS DAC_ON3    on3     on3_n    botquil_lshift
-XLS_DAC_ON4    VDDL VDDH VSS DAC_ON4    on4     on4_n    botquil_lshift
-XLS_DAC_ON5    VDDL VDDH VSS DAC_ON5    on5     on5_n    botquil_lshift
-XLS_CORR_FIX   VDDL VDDH VSS CORR_FIX   fix     fix_n    botquil_lshift
-XLS_CORR_VAR   VDDL VDDH VSS CORR_VAR   var     var_n    botquil_lshift
-XLS_HI_A       VDDL VDDH VSS HI_A       ha_p    ha_n     botquil_lshift
-XLS_HI_B       VDDL VDDH VSS HI_B       hb_p    hb_n     botquil_lshift
-XLS_LO_A       VDDL VDDH VSS LO_A       la      la_n     botquil_lshift
-XLS_LO_B       VDDL VDDH VSS LO_B       lb      lb_n     botquil_lshift
-XLS_REP_1      VDDL VDDH VSS REP_1      rep1    rep1_n   botquil_lshift
-XLS_REP_2      VDDL VDDH VSS REP_2      rep2    rep2_n   botquil_lshift
-XLS_INT_RST    VDDL VDDH VSS INT_RST    rst     rst_n    botquil_lshift
-XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  sample  sample_n botquil_lshift
-XLS_SC_STEP    VDDL VDDH VSS SC_STEP    step    step_n   botquil_lshift
-XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   float   float_n  botquil_lshift
-XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    swap    swap_n   botquil_lshift
-XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   clr     clr_n    botquil_lshift
+XLS_DAC_ON0    VDDL VDDH VSS DAC_ON0    off on0     on0_n    botquil_lshift
+XLS_DAC_ON1    VDDL VDDH VSS DAC_ON1    off on1     on1_n    botquil_lshift
+XLS_DAC_ON2    VDDL VDDH VSS DAC_ON2    off on2     on2_n    botquil_lshift
+XLS_DAC_ON3    VDDL VDDH VSS DAC_ON3    off on3     on3_n    botquil_lshift
+XLS_DAC_ON4    VDDL VDDH VSS DAC_ON4    off on4     on4_n    botquil_lshift
+XLS_DAC_ON5    VDDL VDDH VSS DAC_ON5    off on5     on5_n    botquil_lshift
+XLS_CORR_FIX   VDDL VDDH VSS CORR_FIX   off fix     fix_n    botquil_lshift
+XLS_CORR_VAR   VDDL VDDH VSS CORR_VAR   off var     var_n    botquil_lshift
+XLS_HI_A       VDDL VDDH VSS HI_A       off ha_p    ha_n     botquil_lshift
+XLS_HI_B       VDDL VDDH VSS HI_B       off hb_p    hb_n     botquil_lshift
+XLS_LO_A       VDDL VDDH VSS LO_A       off la      la_n     botquil_lshift
+XLS_LO_B       VDDL VDDH VSS LO_B       off lb      lb_n     botquil_lshift
+XLS_REP_1      VDDL VDDH VSS REP_1      off rep1    rep1_n   botquil_lshift
+XLS_REP_2      VDDL VDDH VSS REP_2      off rep2    rep2_n   botquil_lshift
+XLS_INT_RST    VDDL VDDH VSS INT_RST    off rst     rst_n    botquil_lshift
+XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  off sample  sample_n botquil_lshift
+XLS_SC_STEP    VDDL VDDH VSS SC_STEP    off step    step_n   botquil_lshift
+XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   off float   float_n  botquil_lshift
+XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    off swap    swap_n   botquil_lshift
+XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
+XSENSE         VDDH VDDL VSS off        botquil_vddl_sense
 
 * ----------------------------------------------------------------------------
 * Bias and sink

@@ -25,6 +25,7 @@ SYMBOLS = {
     "cparasitic": ("sg13g2_pr/cap_cpara.sym", [("c0", 0, -30), ("c1", 0, 30)]),
     "rhigh": ("sg13g2_pr/rhigh.sym", [("P", 0, -30), ("M", 0, 30)]),
     "rppd": ("sg13g2_pr/rppd.sym", [("P", 0, -30), ("M", 0, 30)]),
+    "isolbox": ("sg13g2_pr/isolbox.sym", [("isosub", 0, -60), ("nwell", 0, 0), ("sub!", 0, 60)]),
 }
 PITCH_X, PITCH_Y, COLUMNS = 400, 200, 6
 
@@ -55,6 +56,8 @@ def attributes(name, model, nets, params):
                 f"model={model} spiceprefix=X")
     if model == "cap_cmim":
         return f"name={name} model=cap_cmim w={params['w']} l={params['l']} m=1 spiceprefix=X"
+    if model == "isolbox":
+        return f"name={name} model=isolbox l={params['l']} w={params['w']} spiceprefix=X"
     if model == "cparasitic":
         return f"name={name} model=cparasitic C={params.get('C', params.get('c'))} spiceprefix=X"
     return (f"name={name} w={params['w']} l={params['l']} model={model} body={nets[2]} "

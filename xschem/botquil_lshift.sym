@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 140 {}
+B 4 -100 -10 100 160 {}
 T {botquil_lshift} -90 -30 0 0 0.3 0.3 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDDL dir=inout sim_pinnumber=1}
 L 4 -120 10 -100 10 {}
@@ -21,9 +21,12 @@ T {VSS} -95 44 0 0 0.15 0.15 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=IN dir=inout sim_pinnumber=4}
 L 4 -120 70 -100 70 {}
 T {IN} -95 64 0 0 0.15 0.15 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=OUT dir=inout sim_pinnumber=5}
+B 5 -102.5 87.5 -97.5 92.5 {name=OFF dir=inout sim_pinnumber=5}
 L 4 -120 90 -100 90 {}
-T {OUT} -95 84 0 0 0.15 0.15 {}
-B 5 -102.5 107.5 -97.5 112.5 {name=OUT_N dir=inout sim_pinnumber=6}
+T {OFF} -95 84 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=OUT dir=inout sim_pinnumber=6}
 L 4 -120 110 -100 110 {}
-T {OUT_N} -95 104 0 0 0.15 0.15 {}
+T {OUT} -95 104 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=OUT_N dir=inout sim_pinnumber=7}
+L 4 -120 130 -100 130 {}
+T {OUT_N} -95 124 0 0 0.15 0.15 {}
