@@ -52,12 +52,13 @@ def _bridge_side(side, terminal):
     """Devices of one bridge side: high side, well selection, low side and its gate driver."""
     well, gate, low, driver, control, high = (f"xdut.xbridge.w{side}", f"xdut.xbridge.gl{side}", f"xdut.l{side}",
                                               f"xdut.xbridge.l{side}n", f"xdut.h{side}_n", "vddh")
-    sink = "xdut.sink"
+    sink, diode = "xdut.sink", f"xdut.xbridge.d{side}"
     return {f"high_{side}": (terminal, control, high, well), f"well_{side}_low": (well, terminal, high, well),
             f"well_{side}_high": (well, high, terminal, well), f"well_{side}_closed": (well, control, high, well),
             f"low_{side}": (terminal, gate, sink, sink), f"driver_{side}_pull": (driver, low, high, high),
-            f"driver_{side}_sink": (driver, low, "0", "0"), f"gate_{side}_up": (gate, driver, high, high),
-            f"gate_{side}_sink": (gate, driver, sink, sink), f"gate_{side}_follow": (gate, low, sink, high)}
+            f"driver_{side}_sink": (driver, low, diode, "0"), f"driver_{side}_diode": (diode, diode, "0", "0"),
+            f"gate_{side}_up": (gate, driver, high, high), f"gate_{side}_sink": (gate, driver, sink, sink),
+            f"gate_{side}_follow": (gate, low, sink, high)}
 
 
 # Every device of the bridge and the sink's output devices, drain gate source body

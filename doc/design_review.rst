@@ -2,10 +2,11 @@
 Botquil design review
 ==========================
 
-The plan was reviewed against the specification before design, and a second
-time by reading the plan alone (findings 15 to 17). The table below keeps each
-finding that held, its severity, what was done and the test or run that covers
-it. "Open" names the row of signoff/pending that holds it.
+The plan was reviewed against the specification before design, a second time
+by reading the plan alone (findings 15 to 17), and a third time after the first
+transistor cut (findings 18 to 26). The table below keeps each finding that
+held, its severity, what was done and the test or run that covers it. "Open"
+names the row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,8 @@ it. "Open" names the row of signoff/pending that holds it.
      - serious
      - Integrators reset near VSS (entry 17) and charge upward, so the replica
        keeps its current to VDDH - 0.5 V.
-     - loop_blocks prints v_int at every corner. Crossings open
-       (crossings).
+     - loop_blocks prints v_int at every corner. replica_headroom at the
+       crossings (crossing_replica_headroom).
    * - 3
      - The transistor loop started from a correction that omits e and the
        orbit's half.
@@ -69,9 +70,10 @@ it. "Open" names the row of signoff/pending that holds it.
    * - 9
      - Level-shifter latches keep a bridge and a bit on without VDDL.
      - serious
-     - Each shifter senses VDDL and pulls its latch off.
-     - lshift bench (lshift_failsafe row). Whole-channel supply sequencing
-       open (supply_sequencing).
+     - One shared VDDL sense drives the OFF input of every shifter, which
+       pulls its latch and its output off.
+     - lshift bench (lshift_failsafe row) and the power bench of the whole
+       channel (power_after_up, power_after_step, power_after_ramp).
    * - 10
      - Low loop gain hides a start error in the measured residual.
      - serious
@@ -98,8 +100,8 @@ it. "Open" names the row of signoff/pending that holds it.
      - VDDL at 1.08 V with VDDH at 3.6 V never run, CPU estimate short.
      - minor
      - Crossing added to the level-shifter check, CI time printed by .ci/run.
-     - Level shifter run by hand at slow and cold with 3.6 V and 1.08 V.
-       Crossings open (crossings).
+     - botquil_crossings runs the short block benches at the four crossings
+       in CI.
    * - 15
      - A dead feedback path passes every residual row, because each run
        starts at the answer.
@@ -121,3 +123,78 @@ it. "Open" names the row of signoff/pending that holds it.
      - serious
      - Integrators reset to VRST (about 0.47 V, a diode) and charge upward.
      - loop_blocks: k_dac positive, V1 rises from VRST.
+   * - 18
+     - A second phase starts with its low-side terminal up to 0.36 V above
+       VDDH. The open high side on it conducts that charge back to VDDH, which
+       the replica never sees, and the terminal's kick at the end of a phase
+       stresses the open low side.
+     - serious
+     - Each high side's n-well follows the higher of VDDH and its terminal,
+       and an open low side has its gate on SINK. The closed low side, gated
+       at VDDH, already clamps SINK under VDDH, so the DAC cascodes stay
+       under 3.6 V.
+     - bridge_onset at every corner and crossing with Rs of 5 kOhm and
+       10 Ohm (bridge_onset_charge, bridge_onset_stress). loop prints
+       terminal_max_v and device_max_v. make low-rs runs the loop at fast,
+       skew +1, Rs = 10 Ohm. Sub-nanosecond gate overshoot over 3.6 V open
+       (botquil:spec:bridge_onset_stress).
+   * - 19
+     - A lead that toggles in a period without a pulse starts the next pulse
+       with the wrong stored correction.
+     - serious
+     - The sequencer toggles the lead only after a delivered pulse, with the
+       Cf reversal.
+     - Self-checking bench and model bench with gaps open
+       (botquil:spec:sequencer_bench, model).
+   * - 20
+     - A start error at the handover limit can leave the two pairs more than
+       2 nA apart.
+     - minor
+     - No change, since settling_na binds directly.
+     - loop_settling at every corner and skew.
+   * - 21
+     - Fewer devices alone do not reach 8 CPU minutes, because time steps
+       set the cost.
+     - serious
+     - One shared VDDL sense (658 MOS in the channel instead of 984), a
+       largest step of 2 us in the channel and 1 us in the SC block bench,
+       KLU. open_loop stays outside CI.
+     - channel_cpu_s printed by every loop run, before and after in the
+       README. .ci/run prints its wall and CPU time.
+   * - 22
+     - A crossings configuration was thought to fail the lock check.
+     - minor
+     - signoff/botquil_crossings.toml includes no locked file and holds short
+       block benches only.
+     - signoff run of botquil_crossings in CI.
+   * - 23
+     - A constant e settles v at -e/(2 - L), so the correction range covers
+       less e than booked.
+     - minor
+     - Loop section corrected.
+     - scint_e_mv and the settled states printed by loop. Model bench open
+       (model).
+   * - 24
+     - A VDDL that falls slowly leaves the latched shifters driving the
+       electrode between the sense threshold and 1.08 V.
+     - minor
+     - The shared sense trips at 0.83 to 0.92 V of VDDL over the corners
+       (0.78 to 0.98 V at the crossings), not at half of 1.08 V.
+     - power bench (power_after_up, power_after_step, power_after_ramp), and
+       lshift_sense_threshold and lshift_sense_release.
+   * - 25
+     - With the polarity stuck, skew 0 and e = 0, the model's residual stays
+       at zero, so the planted polarity fault could escape.
+     - minor
+     - The sequencer bench is to check the polarity sequence itself at skews
+       +1 and -1.
+     - Open (botquil:spec:sequencer_bench, fault_polarity_toggle).
+   * - 26
+     - The replica's headroom at ss with bcs passives, 3.0 V, cold, had no
+       short bench.
+     - minor
+     - replica_headroom drives the replica at the largest phase charge into
+       one integrator and compares its current at the top of the ramp with
+       its start.
+     - crossing_replica_headroom in botquil_crossings.
+

@@ -235,3 +235,77 @@ Fix
    A largest step of 1 us. a, e and rho moved by under 0.01 % (13.229 to
    13.230, -26.843 to -26.835 mV, 1.0148 to 1.0147 at typical), and the bench
    takes 25 s.
+
+15. Bridge devices over 3.6 V at the start of a phase
+-----------------------------------------------------
+
+Symptom
+   bridge_onset at the crossing slow_cold_high (ss, 3.6 V, -20 C) with
+   Rs = 10 Ohm gave device_max_v = 3.815 V, across the open low side's gate
+   driver (signoff sim).
+
+Cause
+   When a high side closes, the terminals and SINK jump about 3.2 V in under
+   1 ns. The jump lifts the closed low side's gate (GLA) through its channel
+   capacitance to 3.88 V while the driver's inverted input LAN sits at 0 V.
+
+Fix
+   Four attempts were run at slow_cold_high with 10 Ohm: stronger holding
+   devices alone (3.666 V), series resistors in the high-side gates (3.692 V,
+   dropped), the driver's low level lifted a diode above VSS with 0.38 pF on
+   LAN and a smaller pull-down to SINK (3.6086 V, kept), and 150 fF more on the
+   high-side gates (3.6062 V, not kept because it loads the shifters). What
+   remains is a dip of the high-side gate inputs 6 to 9 mV under VSS for about
+   1.8 ns, listed in signoff/pending as bridge_onset_stress.
+
+16. A high side closed while OFF was asserted
+---------------------------------------------
+
+Symptom
+   With OFF acting on the shifter's latch alone, an input between 0.77 and
+   0.99 V still flipped the latch against its pull-down, and OUT_N fell
+   (lshift bench, hand runs).
+
+Cause
+   The shared sense trips near 0.9 V of VDDL, so the logic's outputs can sit
+   at that level while OFF is high.
+
+Fix
+   OFF also forces the OUT_N driver through a NOR (two devices). Its first
+   sizing raised the fast stress figure to 3.645 V, and halving the OFF
+   devices brought it back to 3.638 V.
+
+17. Power bench stopped at the sense edge
+-----------------------------------------
+
+Symptom
+   ngspice stopped with "timestep too small" while VDDH came up and at the
+   sense's edges at fast (power bench, signoff sim).
+
+Cause
+   The steps ran at the 2 us limit into the sense edge, and Newton failed at
+   every step after it. The coarse steps had also drawn a false -0.11 V
+   terminal dip at typical.
+
+Fix
+   reltol = 1e-4 and trtol = 1 in the power bench. It passes at typical, slow
+   and fast.
+
+18. Loop at the smallest Rs stops
+---------------------------------
+
+Symptom
+   make low-rs (loop at fast, skew +1, Rs = 10 Ohm) stops with "timestep too
+   small" at 272 or 282 us, at node vmeb#branch, where the second phase's low
+   side closes onto the charged electrode.
+
+Cause
+   Not found. The run folder's deck failed with the default settings, without
+   KLU, with reltol = 1e-4, with trapezoidal integration, with gmin = 1e-12
+   and with a 0.5 us largest step (hand runs of the deck that signoff wrote).
+   One hand run with KLU and reltol = 1e-4 completed once but did not repeat
+   when the make target was rerun.
+
+Fix
+   Not closed. It stands in signoff/pending as low_rs_loop. The bridge_onset
+   bench runs the bridge and sink at Rs = 10 Ohm at every corner and crossing.

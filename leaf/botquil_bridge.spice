@@ -26,16 +26,25 @@ XCB  WB  VDDH           cap_cmim     w=18u  l=18u
 XM3  EA  GLA  SINK SINK sg13_hv_nmos w=20u  l=0.45u ng=4  ; 41 mV at 130 uA, slow corner
 XM4  EB  GLB  SINK SINK sg13_hv_nmos w=20u  l=0.45u ng=4  ; 41 mV at 130 uA, slow corner
 
+* A high side that closes before the sink lifts the closed low side by about
+* 3 V in a nanosecond, which kicks its gate up to 0.3 V above VDDH. LAN and LBN
+* therefore stop a diode above VSS, so the gate drivers never see that kick
+* against VSS. Their capacitors hold them at VDDH while an open gate follows
+* SINK up.
 * Low-side gate drivers
-XM11 LAN LA   VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u  ng=1  ; minimum inverter
-XM12 LAN LA   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  ; minimum inverter
+XM11 LAN LA   VDDH VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1  ; holds LAN with XCLA
+XM12 LAN LA   DA   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  ; minimum inverter
+XM21 DA  DA   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  ; LAN low level about 0.5 V
+XCLA LAN VDDH           cap_cmim     w=16u  l=16u         ; 0.38 pF against coupling from GLA
 XM13 GLA LAN  VDDH VDDH sg13_hv_pmos w=6u   l=0.4u  ng=1  ; holds the gate as an onset lifts the closed switch
-XM14 GLA LAN  SINK SINK sg13_hv_nmos w=1u   l=0.45u ng=1  ; open gate to SINK
+XM14 GLA LAN  SINK SINK sg13_hv_nmos w=0.3u l=0.45u ng=1  ; open gate to SINK, small against coupling into LAN
 XM19 GLA LA   SINK VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1  ; the same while SINK is near VDDH
-XM15 LBN LB   VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u  ng=1
-XM16 LBN LB   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XM15 LBN LB   VDDH VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1
+XM16 LBN LB   DB   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XM22 DB  DB   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XCLB LBN VDDH           cap_cmim     w=16u  l=16u
 XM17 GLB LBN  VDDH VDDH sg13_hv_pmos w=6u   l=0.4u  ng=1
-XM18 GLB LBN  SINK SINK sg13_hv_nmos w=1u   l=0.45u ng=1
+XM18 GLB LBN  SINK SINK sg13_hv_nmos w=0.3u l=0.45u ng=1
 XM20 GLB LB   SINK VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1
 
 * Isolated p-well

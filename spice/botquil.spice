@@ -56,10 +56,11 @@ XSCINT  VDDH VSS v1 v2 vmid sum vctrl sample step float swap clr botquil_scint
 * ----------------------------------------------------------------------------
 * Wire loads between the blocks
 * ----------------------------------------------------------------------------
+* VB has none here, because the drawn array is simulated with its extracted
+* wiring.
 XCW1    vctrl VSS cparasitic C=60f
 XCW2    sink  VSS cparasitic C=80f
 XCW3    vmid  VSS cparasitic C=60f
-XCW4    vb    VSS cparasitic C=80f
 XCW5    vcas  VSS cparasitic C=60f
 
 .ends botquil
