@@ -34,7 +34,7 @@ RS = 5e3
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
-set numdgt=10
+set numdgt=15
 """ + "".join(f"osdi {path}\n" for path in sorted(
     Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")))
 
