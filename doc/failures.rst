@@ -309,3 +309,23 @@ Cause
 Fix
    Not closed. It stands in signoff/pending as low_rs_loop. The bridge_onset
    bench runs the bridge and sink at Rs = 10 Ohm at every corner and crossing.
+
+19. Whole-channel device voltage over 3.6 V at fast
+---------------------------------------------------
+
+Symptom
+   The loop bench at fast printed device_max_v = 3.71 V at every skew
+   (signoff run of commit 2ca42b9), across a low-side driver's pull-down,
+   though bridge_onset gave 3.608 V for the same bridge.
+
+Cause
+   The diode node under the driver's pull-down (DA, DB) has only junction
+   capacitance, and the falling LA or LB edge of a real level shifter kicked
+   it 0.12 V under VSS through the pull-down's gate. The bench's gate sources
+   do not reproduce that edge.
+
+Fix
+   38 fF on each diode node. The loop at fast, skew +1 then gave 3.6246 V
+   (signoff sim), now across the correction sink's cascode: its gate dips
+   under VSS while SINK idles at VDDH, where the low-side drivers' pull-ups
+   leave it at fast. It stands in signoff/pending as channel_device_stress.

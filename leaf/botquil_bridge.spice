@@ -35,6 +35,7 @@ XM4  EB  GLB  SINK SINK sg13_hv_nmos w=20u  l=0.45u ng=4  ; 41 mV at 130 uA, slo
 XM11 LAN LA   VDDH VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1  ; holds LAN with XCLA
 XM12 LAN LA   DA   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  ; minimum inverter
 XM21 DA  DA   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1  ; LAN low level about 0.5 V
+XCDA DA  VSS            cap_cmim     w=5u   l=5u          ; 38 fF holds DA as LA falls, which kicked it 0.12 V under VSS
 XCLA LAN VDDH           cap_cmim     w=16u  l=16u         ; 0.38 pF against coupling from GLA
 XM13 GLA LAN  VDDH VDDH sg13_hv_pmos w=6u   l=0.4u  ng=1  ; holds the gate as an onset lifts the closed switch
 XM14 GLA LAN  SINK SINK sg13_hv_nmos w=0.3u l=0.45u ng=1  ; open gate to SINK, small against coupling into LAN
@@ -42,6 +43,7 @@ XM19 GLA LA   SINK VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1  ; the same while SINK 
 XM15 LBN LB   VDDH VDDH sg13_hv_pmos w=1u   l=0.4u  ng=1
 XM16 LBN LB   DB   VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
 XM22 DB  DB   VSS  VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1
+XCDB DB  VSS            cap_cmim     w=5u   l=5u
 XCLB LBN VDDH           cap_cmim     w=16u  l=16u
 XM17 GLB LBN  VDDH VDDH sg13_hv_pmos w=6u   l=0.4u  ng=1
 XM18 GLB LBN  SINK SINK sg13_hv_nmos w=0.3u l=0.45u ng=1
