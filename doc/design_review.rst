@@ -156,7 +156,7 @@ names the row of signoff/pending that holds it.
      - Fewer devices alone do not reach 8 CPU minutes, because time steps
        set the cost.
      - serious
-     - One shared VDDL sense (658 MOS in the channel instead of 984), a
+     - One shared VDDL sense (660 MOS in the channel instead of 968), a
        largest step of 2 us in the channel and 1 us in the SC block bench,
        KLU. open_loop stays outside CI.
      - channel_cpu_s printed by every loop run, before and after in the
