@@ -223,6 +223,6 @@ The table below lists the pins of the top level, spice/botquil.spice.
 | layout/ | KLayout script of the DAC array and its make rules |
 | benches/ | ngspice decks of the benches |
 | botquil/ | loop bench, loop equation and measurements (Python) |
-| tests/ | pytest tests, in tests/cases the block checks and logs written here, in tests/faults the planted faults |
+| tests/ | pytest tests, in tests/cases the block checks and logs written here, in tests/cases/faults the planted faults |
 | signoff/ | sign-off configurations (channel, drawn array, crossings), the copies of the locked limits, and the pending list |
 | doc/ | design review, design failures and plots |
