@@ -31,6 +31,8 @@ FIRST_EDGE = 20e-6
 HANDOVER_FLOOR = 20e-3
 MAX_STEP = 2e-6
 RS = 5e3
+# 15 digits, so that two steps a few femtoseconds apart near an edge keep
+# distinct times in the data file
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

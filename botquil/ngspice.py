@@ -69,12 +69,8 @@ def table(path, names, t_stop):
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name} holds values that are not finite")
     time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise SimulationError(f"{path.name} time runs backwards")
-    # Two steps closer than the printed digits show one time twice, and the
-    # later row is kept.
-    data = data[np.append(np.diff(time) > 0, True)]
-    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise SimulationError(f"{path.name} time does not increase")
     if time[-1] < t_stop * (1 - 1e-6):
         raise SimulationError(f"{path.name} ends at {time[-1]:.6g} s, before {t_stop:.6g} s")
     return {name: data[:, header.index(name)] for name in names} | {"time": time}

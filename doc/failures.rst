@@ -329,3 +329,18 @@ Fix
    (signoff sim), now across the correction sink's cascode: its gate dips
    under VSS while SINK idles at VDDH, where the low-side drivers' pull-ups
    leave it at fast. It stands in signoff/pending as channel_device_stress.
+
+20. Loop data file with one time printed twice
+----------------------------------------------
+
+Symptom
+   One loop run of the signoff run of commit 4738f9c (typical, skew +1) was
+   refused with "channel.txt time does not increase".
+
+Cause
+   Two steps less than 1e-13 s apart near a breakpoint at 6.648 ms were
+   printed with ten digits as one time.
+
+Fix
+   The loop bench prints 15 digits. The data check still refuses any time
+   that does not increase.

@@ -76,14 +76,14 @@ def test_table_missing_file_fails(tmp_path):
         table(tmp_path / "none.txt", ["i(vmeb)"], 1e-3)
 
 
-def test_table_repeated_time_keeps_later_row(tmp_path):
+
+def test_table_repeated_time_fails(tmp_path):
     path = write(tmp_path, ["time v(x)", "0 1", "1e-3 1.5", "1e-3 1.7", "2e-3 2"])
-    data = table(path, ["v(x)"], 2e-3)
-    assert list(data["time"]) == [0.0, 1e-3, 2e-3]
-    assert list(data["v(x)"]) == [1.0, 1.7, 2.0]
+    with pytest.raises(SimulationError, match="does not increase"):
+        table(path, ["v(x)"], 2e-3)
 
 
 def test_table_time_backwards_fails(tmp_path):
     path = write(tmp_path, ["time v(x)", "0 1", "1.5e-3 1.5", "1e-3 1.7", "2e-3 2"])
-    with pytest.raises(SimulationError, match="backwards"):
+    with pytest.raises(SimulationError, match="does not increase"):
         table(path, ["v(x)"], 2e-3)
