@@ -232,9 +232,10 @@ Cause
    over 12 ms of mostly idle periods.
 
 Fix
-   A largest step of 1 us. a, e and rho moved by under 0.01 % (13.229 to
-   13.230, -26.843 to -26.835 mV, 1.0148 to 1.0147 at typical), and the bench
-   takes 25 s.
+   A largest step of 1 us. a, e and rho moved by under 0.1 % (13.229 to
+   13.230, -26.843 to -26.835 mV, 1.0148 to 1.0147), and the bench takes
+   25 s (the loop's block benches alone, signoff sim at typical, before and
+   after).
 
 15. Bridge devices over 3.6 V at the start of a phase
 -----------------------------------------------------
@@ -250,7 +251,8 @@ Cause
    capacitance to 3.88 V while the driver's inverted input LAN sits at 0 V.
 
 Fix
-   Four attempts were run at slow_cold_high with 10 Ohm: stronger holding
+   Four attempts were run at slow_cold_high with 10 Ohm, as hand runs of the
+   deck that signoff wrote, the kept one then by signoff sim: stronger holding
    devices alone (3.666 V), series resistors in the high-side gates (3.692 V,
    dropped), the driver's low level lifted a diode above VSS with 0.38 pF on
    LAN and a smaller pull-down to SINK (3.6086 V, kept), and 150 fF more on the
