@@ -3,8 +3,8 @@
 # ============================================================================
 """Loop bench of the channel at one corner and skew.
 
-Runs the block benches, solves the settled orbit of the loop equation from
-their figures, starts the whole channel from it, and measures four periods.
+Runs the block benches and the loop model with their figures, starts the
+whole channel from the model's settled state, and measures four periods.
 Works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a signoff
 command bench, or in any folder given the same variables.
 
@@ -12,36 +12,25 @@ command bench, or in any folder given the same variables.
 """
 import argparse
 import os
-import re
 import resource
 import shutil
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.integrate import trapezoid
 
-from . import clock, ngspice, orbit, residual, stress
+from . import bench, clock, model, ngspice, residual, stress
+from .bench import ROOT, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
 PERIODS = 4
 RESET_RELEASE = 15e-6
 FIRST_EDGE = 20e-6
 HANDOVER_FLOOR = 20e-3
 MAX_STEP = 2e-6
 RS = 5e3
-# 15 digits, so that two steps a few femtoseconds apart near an edge keep
-# distinct times in the data file
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=15
-""" + "".join(f"osdi {path}\n" for path in sorted(
-    Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")))
 
-BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_tot", "r_inc", "k_dac", "k_cor", "v_int", "v_reset"]
-SCINT_FIGURES = ["scint_a", "scint_e_mv", "scint_rho"]
+BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_dac", "r_cor", "c1", "c2", "v_int", "v_reset",
+                 "scint_a", "scint_e_mv", "scint_rho", "a0_db", "vos_mv", "loop_gain"]
 COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(ea)", "v(eb)",
            "v(xdut.v1)", "v(xdut.v2)"]
 
@@ -73,40 +62,6 @@ STRESS_DEVICES = {name: tuple(_node(n) for n in nodes) for name, nodes in {
 STRESS_COLUMNS = sorted({node for nodes in STRESS_DEVICES.values() for node in nodes if node != "0"} - set(COLUMNS))
 
 
-class Setting:
-    """Corner and paths from the environment that signoff sets."""
-
-    def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.vddl = float(os.environ["SIGNOFF_VDDL"])
-        except KeyError as missing:
-            raise ngspice.SimulationError(f"environment lacks {missing}") from None
-        self.skew = int(round(float(os.environ.get("SIGNOFF_SKEW", "0"))))
-        self.corner = os.environ.get("SIGNOFF_CORNER", "?")
-
-
-def run_deck(setting, name, title, body, minutes):
-    """Run one deck in the work folder and return its log."""
-    deck = setting.folder / f"{name}.sp"
-    log = setting.folder / f"{name}.log"
-    includes = [f".include {setting.header}", f".include {setting.netlist}"]
-    deck.write_text("\n".join([f"* {title}", *includes, body, ".end", ""]))
-    (setting.folder / ".spiceinit").write_text(SPICEINIT)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setting.folder, capture_output=True,
-                              text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise ngspice.SimulationError(f"{name} ran past {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited with {done.returncode}")
-    return done.stdout + done.stderr
-
-
 def stage_cosim(setting):
     """Copy the sequencer library and its drive subcircuit into the run folder.
 
@@ -120,38 +75,6 @@ def stage_cosim(setting):
     if "$ROOT/build/cosim/botquil_seq.vvp" not in drive:
         raise ngspice.SimulationError("the drive subcircuit does not name build/cosim/botquil_seq.vvp")
     (setting.folder / "seq_drive.spice").write_text(drive.replace("$ROOT/build/cosim/botquil_seq.vvp", "botquil_seq.vvp"))
-
-
-def bench_body(path):
-    """A signoff deck without its title line and .end."""
-    lines = Path(path).read_text().splitlines()
-    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-
-
-def with_params(body, **values):
-    """The deck with its own .param lines for the given names set anew."""
-    for name, value in values.items():
-        body, count = re.subn(rf"(?m)^\.param\s+{name}\s*=.*$", f".param {name} = {value:.6g}", body)
-        if count != 1:
-            raise ngspice.SimulationError(f"deck has no single .param {name}")
-    return body
-
-
-def block_figures(setting):
-    log = run_deck(setting, "loop_blocks", "loop blocks", bench_body(ROOT / "benches/loop_blocks.sp"), 10)
-    blocks = ngspice.figures(log, BLOCK_FIGURES)
-    # the SC integrator at the channel's VMID and integrator level, whole periods
-    scint = with_params(bench_body(ROOT / "benches/scint_block.sp"),
-                        cycles=clock.PERIOD_CYCLES, vmidv=blocks["vmid"], vcm=blocks["v_int"])
-    log = run_deck(setting, "scint_block", "scint block", scint, 15)
-    blocks |= ngspice.figures(log, SCINT_FIGURES)
-    return blocks
-
-
-def loop_blocks(figures):
-    return orbit.Blocks(i_dac=figures["i_dac"], i_fix=figures["i_fix"], i_var0=figures["i_var0"],
-                        g=figures["g"], k_dac=figures["k_dac"], k_cor=figures["k_cor"],
-                        a=figures["scint_a"], e=figures["scint_e_mv"] * 1e-3, rho=figures["scint_rho"])
 
 
 def channel_body(setting, edges, figures, start, loop_enable, rs=RS):
@@ -222,17 +145,17 @@ def sample(data, name, at):
     return float(np.interp(at, data["time"], data[name]))
 
 
-def measure(setting, data, edges, blocks, start):
-    """Figures of the channel run against the model."""
+def measure(data, edges, prediction, start):
+    """Figures of the channel run against the model's run from the same start."""
     starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
     figures = residual.loop_figures(data["time"], data["i(vmeb)"], starts)
-    first, second = orbit.settled_pair(blocks, setting.skew)
-    model = orbit.pair_residual(blocks, setting.skew)
+    first, second = prediction["pair"]
+    predicted = prediction["states"]
     state = [sample(data, "v(xdut.vctrl)", t - 1e-6) - sample(data, "v(xdut.vmid)", t - 1e-6) for t in starts[1:]]
-    figures["handover_mv"] = abs(state[0] - second) * 1e3
-    figures["model_residual_na"] = abs(model) * 1e9
-    figures["model_residual_signed_na"] = model * 1e9
-    figures["agreement_na"] = abs(figures["residual_signed_na"] - model * 1e9)
+    figures["handover_mv"] = abs(state[0] - predicted[0]) * 1e3
+    figures["model_residual_na"] = abs(prediction["residual"]) * 1e9
+    figures["model_residual_signed_na"] = prediction["residual"] * 1e9
+    figures["agreement_na"] = abs(figures["residual_signed_na"] - prediction["residual"] * 1e9)
     window = (data["time"] >= starts[1]) & (data["time"] <= starts[-1])
     span = starts[-1] - starts[1]
     # IREF runs from VDDH, so the 2 uA reference is already in VDDH's current
@@ -244,14 +167,9 @@ def measure(setting, data, edges, blocks, start):
     figures["terminal_min_v"] = float(min(data["v(ea)"].min(), data["v(eb)"].min()))
     figures["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
     print(f"largest device voltage across {worst}")
-    figures["loop_gain"] = orbit.loop_gain(blocks)
     figures["state_a_mv"] = first * 1e3
     figures["state_b_mv"] = second * 1e3
     if start != first:
-        predicted, v = [], start
-        for period in range(PERIODS - 1):
-            v = orbit.step(blocks, v, setting.skew, period % 2 == 0)
-            predicted.append(v)
         settled = [second, first, second]
         errors = [abs(s - t) for s, t in zip(state, settled)]
         figures["offset_track_mv"] = max(abs(s - p) for s, p in zip(state, predicted)) * 1e3
@@ -263,6 +181,22 @@ def measure(setting, data, edges, blocks, start):
     return figures
 
 
+def predict(loop_model, skew, offset, loop_enable):
+    """The model's settled pair, its residual, and its states from the channel's start.
+
+    The channel starts from A, or A plus an offset; the model runs from the
+    same start for the same periods, so each period's state has a prediction."""
+    if not loop_enable:
+        records = loop_model.run("open", periods=model.OPEN_PERIODS, skew=skew, loop_en=0)
+        return {"residual": model.settled_residual(records)}
+    records = loop_model.run("settled", periods=model.SETTLE_PERIODS, skew=skew)
+    first, second = model.settled_pair(records)
+    start = first + offset
+    run = loop_model.run("from_start", periods=PERIODS, skew=skew, start_mv=f"{start * 1e3:.9f}")
+    return {"pair": (first, second), "residual": model.settled_residual(records), "start": start,
+            "states": [record.state for record in run[1:PERIODS]]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--open-loop", action="store_true", help="LOOP_EN low, correction held at 4 uA")
@@ -271,16 +205,14 @@ def main():
     parser.add_argument("--blocks-only", action="store_true", help="block benches and loop gain, no channel run")
     options = parser.parse_args()
     try:
-        setting = Setting()
-        figures = block_figures(setting)
-        blocks = loop_blocks(figures)
+        setting = bench.Setting()
+        figures, _, loop_model = model.prepare(setting)
         if options.blocks_only:
-            for name in BLOCK_FIGURES + SCINT_FIGURES:
+            for name in BLOCK_FIGURES:
                 print(f"{name} = {figures[name]:.6g}")
-            print(f"loop_gain = {orbit.loop_gain(blocks):.6g}")
             return 0
-        first, _ = orbit.settled_pair(blocks, setting.skew)
-        start = 0.0 if options.open_loop else first + options.offset_mv * 1e-3
+        prediction = predict(loop_model, setting.skew, options.offset_mv * 1e-3, not options.open_loop)
+        start = prediction.get("start", 0.0)
         edges = clock.rising_edges(FIRST_EDGE, PERIODS * clock.PERIOD_CYCLES, setting.skew, PERIODS)
         body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs)
         stage_cosim(setting)
@@ -288,17 +220,22 @@ def main():
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
         ngspice.figures(log, [])
         data = ngspice.table(setting.folder / "channel.txt", COLUMNS + STRESS_COLUMNS, stop)
-        result = measure(setting, data, edges, blocks, start)
+        if options.open_loop:
+            starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
+            result = residual.loop_figures(data["time"], data["i(vmeb)"], starts)
+        else:
+            result = measure(data, edges, prediction, start)
         result["channel_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
-    except (ngspice.SimulationError, ValueError, np.linalg.LinAlgError) as error:
+    except (ngspice.SimulationError, ValueError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     if options.open_loop:
         print(f"open_residual_na = {result['residual_na']:.4f}")
         print(f"open_residual_signed_na = {result['residual_signed_na']:.4f}")
-        print(f"open_model_na = {orbit.open_loop_residual(blocks, setting.skew) * 1e9:.4f}")
+        print(f"open_model_na = {prediction['residual'] * 1e9:.4f}")
+        print(f"channel_cpu_s = {result['channel_cpu_s']:.1f}")
         return 0
-    for name, value in {**{k: figures[k] for k in BLOCK_FIGURES + SCINT_FIGURES}, **result}.items():
+    for name, value in {**{k: figures[k] for k in BLOCK_FIGURES}, **result}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

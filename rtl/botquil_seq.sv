@@ -8,6 +8,12 @@ module botquil_seq (
     input  logic [5:0] CODE,
     input  logic       STIM_EN,
     input  logic       LOOP_EN,
+    input  logic       LEAD,
+    input  logic [7:0] WIDTH,
+    input  logic [7:0] GAP,
+    input  logic [7:0] RESET_CYCLES,
+    input  logic [7:0] CORR_DELAY,
+    input  logic [7:0] PERIOD,
     output logic [5:0] DAC_ON,
     output logic       CORR_FIX,
     output logic       CORR_VAR,
@@ -22,30 +28,39 @@ module botquil_seq (
     output logic       SC_STEP,
     output logic       CF_FLOAT,
     output logic       CF_SWAP,
-    output logic       HOLD_CLR
+    output logic       HOLD_CLR,
+    output logic       SETTING_ERROR
 );
 
   // --------------------------------------------------------------------------
-  // Timing in clock cycles
+  // Default timing in clock cycles
   // --------------------------------------------------------------------------
-  localparam int PERIOD = 100;
-  localparam int WIDTH  = 10;
-  localparam int GAP    = 2;
+  localparam logic [7:0] DEFAULT_WIDTH        = 8'd10;
+  localparam logic [7:0] DEFAULT_GAP          = 8'd2;
+  localparam logic [7:0] DEFAULT_RESET_CYCLES = 8'd1;
+  localparam logic [7:0] DEFAULT_CORR_DELAY   = 8'd2;
+  localparam logic [7:0] DEFAULT_PERIOD       = 8'd100;
 
+  // The longest sum, RESET_CYCLES + 2 WIDTH + GAP + CORR_DELAY + 5, reaches
+  // 1280 with every setting at 255, so sums are carried in 11 bits.
+  localparam int SUM_BITS = 11;
+
+  // --------------------------------------------------------------------------
+  // Setting rules
+  // --------------------------------------------------------------------------
   // The low side of a phase closes one cycle before its sink window and opens
-  // one cycle after it, so GAP must stay at 2 or more to keep LO_A and LO_B
-  // apart.
-  localparam int PHASE1_FIRST = 2;
-  localparam int PHASE1_LAST  = PHASE1_FIRST + WIDTH - 1;
-  localparam int PHASE2_FIRST = PHASE1_LAST + GAP + 1;
-  localparam int PHASE2_LAST  = PHASE2_FIRST + WIDTH - 1;
-  localparam int SAMPLE_CYCLE = PHASE2_LAST + 2;
-  localparam int STEP_CYCLE   = SAMPLE_CYCLE + 2;
-  localparam int FLOAT_FIRST  = STEP_CYCLE + 1;
-  localparam int SWAP_CYCLE   = STEP_CYCLE + 2;
-  localparam int FLOAT_LAST   = STEP_CYCLE + 3;
+  // one cycle after it, so GAP below 2 would let LO_A and LO_B overlap.
+  logic [SUM_BITS-1:0] float_last_in;
+  logic                settings_valid;
 
-  localparam int COUNT_BITS = $clog2(PERIOD);
+  assign float_last_in  = SUM_BITS'(RESET_CYCLES) + SUM_BITS'(WIDTH) + SUM_BITS'(WIDTH)
+                        + SUM_BITS'(GAP) + SUM_BITS'(CORR_DELAY) + SUM_BITS'(5);
+
+  assign settings_valid = (WIDTH        >= 8'd1)
+                       && (GAP          >= 8'd2)
+                       && (RESET_CYCLES >= 8'd1)
+                       && (CORR_DELAY   >= 8'd2)
+                       && (float_last_in < SUM_BITS'(PERIOD));
 
   // --------------------------------------------------------------------------
   // Cycle counter
@@ -53,51 +68,107 @@ module botquil_seq (
   // The counter resets to the last cycle, so the first clock edge after reset
   // starts cycle 0. Every output is decoded from the next count and
   // registered on the edge that starts its cycle.
-  logic [COUNT_BITS-1:0] count;
-  logic [COUNT_BITS-1:0] next;
+  logic [7:0] period_held;
+  logic [7:0] count;
+  logic [7:0] next;
+  logic       start;
 
-  assign next = (count == COUNT_BITS'(PERIOD - 1)) ? '0 : count + 1'b1;
+  assign next  = (count >= period_held - 8'd1) ? '0 : count + 8'd1;
+  assign start = (next == '0);
 
   always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) count <= COUNT_BITS'(PERIOD - 1);
+    if (!RST_N) count <= DEFAULT_PERIOD - 8'd1;
     else        count <= next;
   end
 
   // --------------------------------------------------------------------------
-  // Windows of the next cycle
+  // Period latches
   // --------------------------------------------------------------------------
-  logic start, low1, low2, phase1, phase2, sample, step, float_window, swap;
-
-  assign start        = (next == '0);
-  assign low1         = (next >= PHASE1_FIRST - 1) && (next <= PHASE1_LAST + 1);
-  assign low2         = (next >= PHASE2_FIRST - 1) && (next <= PHASE2_LAST + 1);
-  assign phase1       = (next >= PHASE1_FIRST)     && (next <= PHASE1_LAST);
-  assign phase2       = (next >= PHASE2_FIRST)     && (next <= PHASE2_LAST);
-  assign sample       = (next == SAMPLE_CYCLE);
-  assign step         = (next == STEP_CYCLE);
-  assign float_window = (next >= FLOAT_FIRST)      && (next <= FLOAT_LAST);
-  assign swap         = (next == SWAP_CYCLE);
-
-  // --------------------------------------------------------------------------
-  // Period settings and polarity
-  // --------------------------------------------------------------------------
-  // The lead toggles at cycle 0 only when the period just ended delivered a
-  // pulse, which is the same condition that reversed Cf in that period.
+  // Settings that break a rule are not taken, and the period they start is
+  // run as one with STIM_EN low, on the last valid timing.
   logic [5:0] code_held;
   logic       stim_held;
-  logic       anodic_first;
+  logic [7:0] width_held;
+  logic [7:0] gap_held;
+  logic [7:0] reset_cycles_held;
+  logic [7:0] corr_delay_held;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      code_held    <= '0;
-      stim_held    <= 1'b0;
-      anodic_first <= 1'b0;
+      code_held         <= '0;
+      stim_held         <= 1'b0;
+      width_held        <= DEFAULT_WIDTH;
+      gap_held          <= DEFAULT_GAP;
+      reset_cycles_held <= DEFAULT_RESET_CYCLES;
+      corr_delay_held   <= DEFAULT_CORR_DELAY;
+      period_held       <= DEFAULT_PERIOD;
     end else if (start) begin
-      code_held    <= CODE;
-      stim_held    <= STIM_EN;
-      anodic_first <= anodic_first ^ stim_held;
+      code_held         <= CODE;
+      stim_held         <= STIM_EN && settings_valid;
+      if (settings_valid) begin
+        width_held        <= WIDTH;
+        gap_held          <= GAP;
+        reset_cycles_held <= RESET_CYCLES;
+        corr_delay_held   <= CORR_DELAY;
+        period_held       <= PERIOD;
+      end
     end
   end
+
+  // --------------------------------------------------------------------------
+  // Leading polarity
+  // --------------------------------------------------------------------------
+  // LEAD is taken at the first period start after reset only. From then on
+  // the lead toggles at cycle 0 when the period just ended delivered a pulse,
+  // which is the same condition that reversed Cf in that period.
+  logic lead_pending;
+  logic anodic_first;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      lead_pending <= 1'b1;
+      anodic_first <= 1'b0;
+    end else if (start) begin
+      lead_pending <= 1'b0;
+      anodic_first <= lead_pending ? LEAD : anodic_first ^ stim_held;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Window edges of the held timing
+  // --------------------------------------------------------------------------
+  // The edge that starts cycle 0 still decodes the previous period's
+  // settings. Only INT_RST can be high in cycle 0, and it is for every valid
+  // setting, so the new settings are seen in time.
+  logic [SUM_BITS-1:0] phase1_first, phase1_last, phase2_first, phase2_last;
+  logic [SUM_BITS-1:0] sample_cycle, step_cycle, float_first, swap_cycle, float_last;
+  logic [SUM_BITS-1:0] cycle;
+
+  assign phase1_first = SUM_BITS'(reset_cycles_held) + SUM_BITS'(1);
+  assign phase1_last  = SUM_BITS'(reset_cycles_held) + SUM_BITS'(width_held);
+  assign phase2_first = phase1_last  + SUM_BITS'(gap_held) + SUM_BITS'(1);
+  assign phase2_last  = phase1_last  + SUM_BITS'(gap_held) + SUM_BITS'(width_held);
+  assign sample_cycle = phase2_last  + SUM_BITS'(corr_delay_held);
+  assign step_cycle   = sample_cycle + SUM_BITS'(2);
+  assign float_first  = sample_cycle + SUM_BITS'(3);
+  assign swap_cycle   = sample_cycle + SUM_BITS'(4);
+  assign float_last   = sample_cycle + SUM_BITS'(5);
+  assign cycle        = SUM_BITS'(next);
+
+  // --------------------------------------------------------------------------
+  // Windows of the next cycle
+  // --------------------------------------------------------------------------
+  logic reset_window, low1, low2, phase1, phase2, sample, step, float_window, swap;
+
+  assign reset_window = (cycle <  SUM_BITS'(reset_cycles_held));
+  assign low1         = (cycle >= phase1_first - 1) && (cycle <= phase1_last + 1);
+  assign low2         = (cycle >= phase2_first - 1) && (cycle <= phase2_last + 1);
+  assign phase1       = (cycle >= phase1_first)     && (cycle <= phase1_last);
+  assign phase2       = (cycle >= phase2_first)     && (cycle <= phase2_last);
+  assign sample       = (cycle == sample_cycle);
+  assign step         = (cycle == step_cycle);
+  assign float_window = (cycle >= float_first)      && (cycle <= float_last);
+  assign swap         = (cycle == swap_cycle);
 
   // --------------------------------------------------------------------------
   // Registered outputs
@@ -111,37 +182,39 @@ module botquil_seq (
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      DAC_ON    <= '0;
-      CORR_FIX  <= 1'b0;
-      CORR_VAR  <= 1'b0;
-      HI_A      <= 1'b0;
-      HI_B      <= 1'b0;
-      LO_A      <= 1'b0;
-      LO_B      <= 1'b0;
-      REP_1     <= 1'b0;
-      REP_2     <= 1'b0;
-      INT_RST   <= 1'b0;
-      SC_SAMPLE <= 1'b0;
-      SC_STEP   <= 1'b0;
-      CF_FLOAT  <= 1'b0;
-      CF_SWAP   <= 1'b0;
-      HOLD_CLR  <= 1'b0;
+      DAC_ON        <= '0;
+      CORR_FIX      <= 1'b0;
+      CORR_VAR      <= 1'b0;
+      HI_A          <= 1'b0;
+      HI_B          <= 1'b0;
+      LO_A          <= 1'b0;
+      LO_B          <= 1'b0;
+      REP_1         <= 1'b0;
+      REP_2         <= 1'b0;
+      INT_RST       <= 1'b0;
+      SC_SAMPLE     <= 1'b0;
+      SC_STEP       <= 1'b0;
+      CF_FLOAT      <= 1'b0;
+      CF_SWAP       <= 1'b0;
+      HOLD_CLR      <= 1'b0;
+      SETTING_ERROR <= 1'b0;
     end else begin
-      DAC_ON    <= (stim_held && (phase1 || phase2)) ? code_held : '0;
-      CORR_FIX  <= stim_held && phase1;
-      CORR_VAR  <= stim_held && phase2;
-      HI_B      <= cathodic;
-      LO_A      <= low_cathodic;
-      HI_A      <= anodic;
-      LO_B      <= low_anodic;
-      REP_1     <= stim_held && phase1;
-      REP_2     <= stim_held && phase2;
-      INT_RST   <= start;
-      SC_SAMPLE <= stim_held && sample;
-      SC_STEP   <= stim_held && step;
-      CF_FLOAT  <= stim_held && float_window;
-      CF_SWAP   <= CF_SWAP ^ (stim_held && swap);
-      HOLD_CLR  <= !LOOP_EN;
+      DAC_ON        <= (stim_held && (phase1 || phase2)) ? code_held : '0;
+      CORR_FIX      <= stim_held && phase1;
+      CORR_VAR      <= stim_held && phase2;
+      HI_B          <= cathodic;
+      LO_A          <= low_cathodic;
+      HI_A          <= anodic;
+      LO_B          <= low_anodic;
+      REP_1         <= stim_held && phase1;
+      REP_2         <= stim_held && phase2;
+      INT_RST       <= reset_window;
+      SC_SAMPLE     <= stim_held && sample;
+      SC_STEP       <= stim_held && step;
+      CF_FLOAT      <= stim_held && float_window;
+      CF_SWAP       <= CF_SWAP ^ (stim_held && swap);
+      HOLD_CLR      <= !LOOP_EN;
+      SETTING_ERROR <= !settings_valid;
     end
   end
 

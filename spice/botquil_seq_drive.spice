@@ -56,7 +56,9 @@ ASEQ [clk_bit rst_n_bit code0_bit code1_bit code2_bit
 * ----------------------------------------------------------------------------
 * Output bridges
 * ----------------------------------------------------------------------------
-.model botquil_seq_out dac_bridge out_low=0 out_high={vddl} out_undef=0
+* An unknown output is driven to half of VDDL, so that it shows on the
+* analog side instead of passing as a clean low.
+.model botquil_seq_out dac_bridge out_low=0 out_high={vddl} out_undef={vddl/2}
 + t_rise=1n t_fall=1n
 
 AOUT_DAC_ON0    [dac_on0_bit]    [dac_on0_bridge]    botquil_seq_out
