@@ -57,6 +57,10 @@ while k < 63
   let steps[k] = (current[k+1] - current[k])/lsb - 1
   let k = k + 1
 end
+* per-code data for the datasheet's plot
+wrdata dac_inl.txt inl
+wrdata dac_dnl.txt steps
+
 let inl_max = vecmax(abs(inl))
 let dnl_max = vecmax(abs(steps))
 let lsb_ua = lsb*1e6

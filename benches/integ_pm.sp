@@ -108,6 +108,8 @@ while config < 3
     let margin = margin - 360
   end
   let pm_all[config] = margin
+  set config_s = $&config
+  wrdata loop_gain_{$config_s}.txt loop_db loop_ph
   if config = 2
     let dc_gain = gain_low
   end

@@ -346,3 +346,37 @@ Cause
 Fix
    The loop bench prints 15 digits. The data check still refuses any time
    that does not increase.
+
+21. Loop model with integrators that never charged
+--------------------------------------------------
+
+Symptom
+   The first model run matched the closed-form orbit in period 2 only. From
+   period 3 the held correction took v + e each period, as if V1 and V2 were
+   equal (Icarus, typical figures, skew 0).
+
+Cause
+   At each event the model integrated the replica current into C1 or C2 by
+   the present REP_1 and REP_2. At the falling edge that ends a window both
+   are already low, so no window's charge ever reached the integrators.
+
+Fix
+   The model keeps the steering of the last event and integrates the time
+   since then with it. tests/test_model.py compares the settled pair with the
+   orbit at every skew.
+
+22. Amplifier offset quantised to tens of microvolts
+----------------------------------------------------
+
+Symptom
+   erramp_dc printed vos_mv = -0.03 exactly at typical, and the same figure
+   with the correction sign reversed.
+
+Cause
+   The offset was the difference of two values carried between plots as
+   ngspice strings, which hold six digits, so VMID near 1.7217 V lost its
+   last 5 uV.
+
+Fix
+   The offset is taken within the fine sweep's own plot, from the crossing
+   and v(vmid) of that plot.
