@@ -57,17 +57,27 @@ while k < 63
   let steps[k] = (current[k+1] - current[k])/lsb - 1
   let k = k + 1
 end
-* per-code data for the datasheet's plot
-wrdata dac_inl.txt inl
-wrdata dac_dnl.txt steps
-
 let inl_max = vecmax(abs(inl))
 let dnl_max = vecmax(abs(steps))
 let lsb_ua = lsb*1e6
 let fs_ua = current[63]*1e6
 echo "inl_lsb = $&inl_max"
 echo "dnl_lsb = $&dnl_max"
+
 echo "lsb_ua = $&lsb_ua"
 echo "fs_ua = $&fs_ua"
+
+* Per-code data for the datasheet's plot. wrdata writes as many rows as its
+* plot's scale holds, one after op, so each vector gets a plot with a code scale.
+set oplot = $curplot
+setplot new
+let code = vector(64)
+setscale code
+let inl = {$oplot}.inl
+wrdata dac_inl.txt inl
+let dcode = vector(63)
+setscale dcode
+let steps = {$oplot}.steps
+wrdata dac_dnl.txt steps
 .endc
 .end
