@@ -16,18 +16,16 @@ XARRAY 0 vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
 XCAS   vddh 0 b0 b1 b2 b3 b4 b5 sinkd vcas on on on on on on botquil_dac_cas
 XCOR   vddh 0 sinkc vctrl vmid ibcor vcas fix var botquil_csink
 XREP   vddh 0 rep vb vcas vctrl vmid ibcor on on on on on on fix var botquil_replica
+XINT   vddh 0 rin v1 v2 vrst rep1 rep2 rst botquil_integ
 
-* sink nodes near their level at full scale into the electrode, replica
-* output near the middle of the integrator ramp
+* Sink nodes near their level at full scale into the electrode. The replica
+* is measured through an ammeter into its own integrators, parked at VRST at
+* the operating points.
 VSD    sinkd 0  2.0
 VSC    sinkc 0  2.0
-VRD    rep   0  1.3
-
-* ----------------------------------------------------------------------------
-* Integrators, charged by a bench current through their own switches
-* ----------------------------------------------------------------------------
-XINT   vddh 0 rin v1 v2 vrst rep1 rep2 rst botquil_integ
-IINT   vddh rin  pwl(0 0 20u 0 20.02u 250n 220u 250n 220.02u 0 240u 0 240.02u 250n 440u 250n 440.02u 0)
+VRD    rep   rin  0
+IAC1   0     v1   dc 0 ac 0
+IAC2   0     v2   dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Controls
@@ -36,9 +34,9 @@ VON    on    0  {vdd}
 VFIX   fix   0  {vdd}
 VVAR   var   0  0
 VCT    vctrl 0  1.6
-VRST   rst   0  pwl(0 {vdd} 10u {vdd} 10.02u 0)
-VR1    rep1  0  pwl(0 0 20u 0 20.02u {vdd} 220u {vdd} 220.02u 0)
-VR2    rep2  0  pwl(0 0 240u 0 240.02u {vdd} 440u {vdd} 440.02u 0)
+VRST   rst   0  {vdd}
+VR1    rep1  0  0
+VR2    rep2  0  0
 
 .options method=gear reltol=1e-4
 .control
@@ -54,6 +52,7 @@ set vmid_s = $&v(vmid)
 set dac_s  = $&i(VSD)
 set fix_s  = $&i(VSC)
 set repf_s = $&i(VRD)
+set vreset_s = $&v(v1)
 
 * DAC copy alone
 alter VFIX dc=0
@@ -84,23 +83,29 @@ while k < n_points
   let k = k + 1
 end
 
-* integrators: 250 nA for 200 us into C1, then into C2
+* Integrators: capacitance of each, from a 1 kHz test current with the
+* reset and steering open, as the SC step sees them in hold
 alter VFIX dc=$vdd_s
 alter VVAR dc=0
 alter VCT dc=$vmid_s
-tran 0.2u 450u
-meas tran v1_start find v(v1) at=19u
-meas tran v1_end   find v(v1) at=225u
-meas tran v2_start find v(v2) at=19u
-meas tran v2_end   find v(v2) at=445u
+alter VRST dc=0
+alter IAC1 acmag=1
+ac lin 1 1k 1k
+let c1_s = imag(1/v(v1))/(2*pi*1000)
+set c1_s = $&c1_s
+alter IAC1 acmag=0
+alter IAC2 acmag=1
+ac lin 1 1k 1k
+let c2_s = imag(1/v(v2))/(2*pi*1000)
+set c2_s = $&c2_s
 
 let i_dac  = -$dac_s
 let i_fix  = -$fix_s
 let r_dac  = i_dac/$repd_s
 let rep_fix = $repf_s - $repd_s
-let c1     = 250e-9*200e-6/(v1_end - v1_start)
-let c2     = 250e-9*200e-6/(v2_end - v2_start)
-let v_int  = v1_start + $repf_s*200e-6/c1
+let c1     = $c1_s
+let c2     = $c2_s
+let v_int  = $vreset_s + $repf_s*200e-6/c1
 echo "vmid = $vmid_s"
 echo "i_dac = $&i_dac"
 echo "i_fix = $&i_fix"
@@ -109,7 +114,7 @@ echo "rep_fix = $&rep_fix"
 echo "r_dac = $&r_dac"
 echo "c1 = $&c1"
 echo "c2 = $&c2"
-echo "v_reset = $&v1_start"
+echo "v_reset = $vreset_s"
 echo "v_int = $&v_int"
 echo botquil_run_complete
 .endc

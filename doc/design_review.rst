@@ -30,7 +30,7 @@ names the row of signoff/pending that holds it.
      - serious
      - Integrators reset near VSS (entry 17) and charge upward, so the replica
        keeps its current to VDDH - 0.5 V.
-     - loop_blocks prints v_int at every corner. replica_headroom at the
+     - model_blocks prints v_int at every corner. replica_headroom at the
        crossings (crossing_replica_headroom).
    * - 3
      - The transistor loop started from a correction that omits e and the
@@ -43,8 +43,8 @@ names the row of signoff/pending that holds it.
      - SAMPLE and STEP on one edge overlap and move 180 fC onto Cf.
      - minor
      - Idle cycle 26 between them.
-     - seq_smoke prints the edges. Self-checking bench open
-       (botquil:spec:sequencer_bench).
+     - seq_bench checks one idle cycle between SC_SAMPLE and SC_STEP with
+       every setting (sequencer_bench).
    * - 5
      - State loss per period underestimated, Cf plate parasitic ignored.
      - minor
@@ -53,8 +53,10 @@ names the row of signoff/pending that holds it.
    * - 6
      - Loop mixed charge and voltage, so a model from the text diverges.
      - minor
-     - Loop written in voltages in botquil/orbit.py.
-     - tests/test_orbit.py against the closed-form orbit.
+     - Loop written in voltages in botquil/orbit.py, which stays as a test of
+       the SystemVerilog model.
+     - tests/test_model.py: the model's settled pair against the closed-form
+       orbit at every skew within 1 uV.
    * - 7
      - Fallback demodulation leaves 45 nA per 5 mV of offset.
      - minor
@@ -65,8 +67,8 @@ names the row of signoff/pending that holds it.
      - serious
      - 1:20 copies (three 0.3 um x 8 um devices in series) into one 1:25
        PMOS mirror shared with the correction copy.
-     - loop_blocks prints r_tot and r_inc. Mismatch open
-       (botquil:spec:model_residual_mismatch).
+     - model_blocks gives r_dac and r_cor at every corner and seed, printed by
+       the model bench (model_residual_mismatch over 10 seeds).
    * - 9
      - Level-shifter latches keep a bridge and a bit on without VDDL.
      - serious
@@ -95,7 +97,8 @@ names the row of signoff/pending that holds it.
      - Reversal gain above 1 grows the state in periods with no pulse.
      - minor
      - SC step and reversal only after a delivered pulse.
-     - rho printed. Sequencer bench open (botquil:spec:sequencer_bench).
+     - rho printed by the model bench. seq_bench checks that no SC activity
+       or Cf reversal happens in a period without a pulse (sequencer_bench).
    * - 14
      - VDDL at 1.08 V with VDDH at 3.6 V never run, CPU estimate short.
      - minor
@@ -114,15 +117,14 @@ names the row of signoff/pending that holds it.
        leaves up to 156 nA.
      - serious
      - The lead toggles only after a delivered pulse, with the Cf reversal.
-     - Checked in an Icarus run during the work, not committed. Self-checking
-       bench with skipped and alternate periods open
-       (botquil:spec:sequencer_bench).
+     - seq_bench with skipped and alternate periods checks the lead and the
+       pair residual (sequencer_bench).
    * - 17
      - NMOS replica copies can only feed a PMOS mirror, which sources into
        integrators reset near VDDH, so the loop is blind.
      - serious
      - Integrators reset to VRST (about 0.47 V, a diode) and charge upward.
-     - loop_blocks: k_dac positive, V1 rises from VRST.
+     - model_blocks: C1 and C2 charged upward from VRST at every corner.
    * - 18
      - A second phase starts with its low-side terminal up to 0.36 V above
        VDDH. The open high side on it conducts that charge back to VDDH, which
@@ -144,8 +146,9 @@ names the row of signoff/pending that holds it.
      - serious
      - The sequencer toggles the lead only after a delivered pulse, with the
        Cf reversal.
-     - Self-checking bench and model bench with gaps open
-       (botquil:spec:sequencer_bench, model).
+     - seq_bench with single and double gaps and alternate-period pulsing
+       (sequencer_bench), the model bench's gap_residual_na
+       (model_gap_residual).
    * - 20
      - A start error at the handover limit can leave the two pairs more than
        2 nA apart.
@@ -172,8 +175,8 @@ names the row of signoff/pending that holds it.
        less e than booked.
      - minor
      - Loop section corrected.
-     - scint_e_mv and the settled states printed by loop. Model bench open
-       (model).
+     - The model bench prints e_mv and the settled correction (corr_a_ua,
+       corr_b_ua) at every corner and seed.
    * - 24
      - A VDDL that falls slowly leaves the latched shifters driving the
        electrode between the sense threshold and 1.08 V.
@@ -186,9 +189,9 @@ names the row of signoff/pending that holds it.
      - With the polarity stuck, skew 0 and e = 0, the model's residual stays
        at zero, so the planted polarity fault could escape.
      - minor
-     - The sequencer bench is to check the polarity sequence itself at skews
-       +1 and -1.
-     - Open (botquil:spec:sequencer_bench, fault_polarity_toggle).
+     - The sequencer bench checks the polarity sequence itself and runs
+       skews +1 and -1.
+     - sequencer_bench, and the planted fault polarity_stuck.
    * - 26
      - The replica's headroom at ss with bcs passives, 3.0 V, cold, had no
        short bench.

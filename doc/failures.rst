@@ -380,3 +380,43 @@ Cause
 Fix
    The offset is taken within the fine sweep's own plot, from the crossing
    and v(vmid) of that plot.
+
+23. Model start state 21 mV off at fast
+---------------------------------------
+
+Symptom
+   With the loop model giving the start state, the loop at fast, skew +1
+   missed loop_handover (20.9 mV) and loop_settling (2.57 nA) (signoff sim,
+   three runs). The closed-form orbit had given 8.9 mV and 0.89 nA.
+
+Cause
+   C1 and C2 were taken from 200 us ramps through the integrators' own
+   switches, first with a bench current and then with the replica. The
+   ramps differed by 0.03 to 0.05 % at fast between C1 and C2, which the
+   channel does not show, and the SC step's gain of 13 turned that into a
+   constant of about 12 mV on the settled state.
+
+Fix
+   Each integrator's capacitance is read from a 1 kHz test current with its
+   switches open, 30.07 pF at typical and 27.07 pF at fast, alike for C1
+   and C2 without mismatch. The model's settled pair at fast went to 211 and
+   -168 mV, as the orbit gave.
+
+24. Correction cascode over 3.6 V at fast
+-----------------------------------------
+
+Symptom
+   The loop at fast, skew +1 printed device_max_v = 3.625 V across the
+   correction sink's output cascode (entry 19).
+
+Cause
+   The cascode gate GC had only 10 fF of wiring. The enable edge at the end
+   of a window kicked it under VSS while SINK sat at VDDH.
+
+Fix
+   Three attempts, each a loop run at fast, skew +1 (signoff sim): a pull-down
+   four times wider gave 3.642 V, 37 fF on GC 3.606 V, and 150 fF (a
+   cap_cmim of 10 um by 10 um) 3.604 V. With 150 fF the cascode itself stays
+   at 3.5996 V. The 3.604 V is now across the high sides' gate inputs,
+   which a shifter's falling edge drives 3.6 mV under VSS, the overshoot of
+   lshift_stress and bridge_onset_stress.

@@ -37,5 +37,6 @@ XMGD  GC   ENN  VSS  VSS  sg13_hv_nmos w=0.5u l=0.45u ng=1
 XCW1  VIN  VSS cparasitic C=20f
 XCW2  D2   VSS cparasitic C=20f
 XCW3  GC   VSS cparasitic C=10f
+XCGC  GC   VSS cap_cmim w=10u l=10u                       ; 150 fF holds GC over VSS when the enable edge kicks it
 
 .ends botquil_csink
