@@ -141,9 +141,9 @@ module seq_tb;
   endtask
 
   // CF_FLOAT ends in cycle RESET_CYCLES + 2 WIDTH + GAP + CORR_DELAY + 5,
-  // which must fall inside the period.
+  // which must fall inside the period. WIDTH is at most 10.
   function automatic bit valid(input int w, input int g, input int r, input int d, input int p);
-    return (w >= 1) && (g >= 2) && (r >= 1) && (d >= 2) && (p >= r + 2 * w + g + d + 6);
+    return (w >= 1) && (w <= 10) && (g >= 2) && (r >= 1) && (d >= 2) && (p >= r + 2 * w + g + d + 6);
   endfunction
 
   function automatic string lead_name(input bit cathodic);
@@ -188,6 +188,7 @@ module seq_tb;
   // the edge that starts cycle 0. LEAD is taken at the first such edge after
   // reset only.
   int  held_width, held_gap, held_reset, held_delay, held_period, held_code;
+  bit  held_loop;
   bit  expect_pulse, start_stim, start_valid;
   bit  lead_taken, lead_held;
   bit  have_last, last_cathodic;
@@ -239,6 +240,7 @@ module seq_tb;
     held_delay  = DEFAULT_CORR_DELAY;
     held_period = DEFAULT_PERIOD;
     held_code   = 0;
+    held_loop   = 1'b1;
     remember();
   endtask
 
@@ -265,6 +267,7 @@ module seq_tb;
       held_period = period_length;
     end
     held_code    = code;
+    held_loop    = loop_en;
     expect_pulse = stim_en && taken;
     if (!lead_taken) begin
       lead_taken = 1'b1;
@@ -345,8 +348,6 @@ module seq_tb;
     if (setting_error !== !rule)
       fail("setting error", $sformatf("SETTING_ERROR %b with WIDTH %0d GAP %0d RESET_CYCLES %0d CORR_DELAY %0d PERIOD %0d",
                                       setting_error, width, gap, reset_cycles, corr_delay, period_length));
-    if (hold_clr !== !loop_en)
-      fail("hold clear", $sformatf("HOLD_CLR %b with LOOP_EN %b", hold_clr, loop_en));
 
     // period start
     if (int_rst && !was_int_rst) begin
@@ -354,6 +355,10 @@ module seq_tb;
       open_period();
       starts = starts + 1;
     end
+
+    // HOLD_CLR takes LOOP_EN at the period start only
+    if (hold_clr !== !held_loop)
+      fail("hold clear", $sformatf("HOLD_CLR %b with LOOP_EN %b taken at the period start", hold_clr, held_loop));
 
     if (period_open) begin
       if (!int_rst && was_int_rst)
@@ -607,7 +612,7 @@ module seq_tb;
     restart(1'b0, 1);
     at_limit(  1,   2,   1,   2,  13);
     at_limit(  1,   2,   1,   2, 255);
-    at_limit(122,   2,   1,   2, 255);
+    at_limit( 10,   2,   1,   2, 255);
     at_limit( 10,   2,   1,   2,  31);
     at_limit( 10, 226,   1,   2, 255);
     at_limit( 10,  40,   1,   2, 100);
@@ -621,7 +626,7 @@ module seq_tb;
     scenario("settings at their limits, LEAD 1, skew -1");
     restart(1'b1, -1);
     at_limit(  1,   2,   1,   2,  13);
-    at_limit(122,   2,   1,   2, 255);
+    at_limit( 10,   2,   1,   2, 255);
     at_limit( 10,   2,   1,   2,  31);
 
     // settings just past their limits
@@ -635,8 +640,8 @@ module seq_tb;
     past_limit( 10,   2,   1,   1, 100);
     past_limit( 10,   2,   1,   2,  30);
     past_limit(  1,   2,   1,   2,  12);
-    past_limit(122,   2,   1,   2, 254);
-    past_limit(123,   2,   1,   2, 255);
+    past_limit( 11,   2,   1,   2, 100);
+    past_limit( 11,   2,   1,   2, 255);
     past_limit( 10,   2,   1,   2,   0);
 
     // settings changed inside a period take effect at the next start
@@ -644,7 +649,7 @@ module seq_tb;
     restart(1'b0, 1);
     run(2, 1'b1);
     wait_cycles(5);
-    apply(20, 4, 2, 3, 120);
+    apply(8, 4, 2, 3, 120);
     run(3, 1'b1);
     wait_cycles(50);
     apply_defaults();

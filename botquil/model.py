@@ -23,7 +23,7 @@ SOURCES = [ROOT / "rtl/botquil_seq.sv", ROOT / "model/botquil_loop_model.sv", RO
 PAIR_SECONDS = 4e-3
 PHASE = 200e-6
 
-BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "r_dac", "c1", "c2", "v_reset", "v_int"]
+BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "r_dac", "rep_fix", "c1", "c2", "v_reset", "v_int"]
 SCINT_FIGURES = ["scint_a", "scint_e_mv", "scint_rho"]
 AMP_FIGURES = ["a0", "a0_db", "vos_mv"]
 SKEWS = (-1, 0, 1)
@@ -102,13 +102,14 @@ def loop_gain(figures):
 def write_parameters(figures, table, path):
     """The model's parameter file: one figure a line, SI units."""
     values = {"i_dac": figures["i_dac"], "i_fix": figures["i_fix"], "r_dac": figures["r_dac"],
-              "r_cor": figures["r_cor"], "c1": figures["c1"], "c2": figures["c2"],
+              "rep_fix": figures["rep_fix"], "c1": figures["c1"], "c2": figures["c2"],
               "v_reset": figures["v_reset"], "a": figures["scint_a"], "e": figures["scint_e_mv"] * 1e-3,
               "rho": figures["scint_rho"], "a0": figures["a0"], "vos": figures["vos_mv"] * 1e-3}
     lines = [f"{name} {value:.9e}" for name, value in values.items()]
     lines.append(f"corr_points {len(table['v'])}")
     lines.append("corr_v " + " ".join(f"{value:.9e}" for value in table["v"]))
     lines.append("corr_i " + " ".join(f"{value:.9e}" for value in table["i"]))
+    lines.append("corr_rep " + " ".join(f"{value:.9e}" for value in table["rep"]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -272,7 +273,9 @@ def main():
     parameters = {
         "i_dac_ua": figures["i_dac"] * 1e6, "i_fix_ua": figures["i_fix"] * 1e6, "g_ua_per_v": figures["g"] * 1e6,
         "corr_low_ua": table["i"][0] * 1e6, "corr_high_ua": table["i"][-1] * 1e6,
-        "r_dac": figures["r_dac"], "r_cor": figures["r_cor"], "c1_pf": figures["c1"] * 1e12,
+        "r_dac": figures["r_dac"], "r_cor": figures["r_cor"],
+        "copy_offset_na": (figures["rep_fix"] - float(np.interp(0.0, table["v"], table["rep"]))) * 1e9,
+        "c1_pf": figures["c1"] * 1e12,
         "c2_pf": figures["c2"] * 1e12, "c_mismatch_pct": (figures["c2"] / figures["c1"] - 1) * 100,
         "a": figures["scint_a"], "e_mv": figures["scint_e_mv"], "rho": figures["scint_rho"],
         "a0_db": figures["a0_db"], "vos_mv": figures["vos_mv"], "loop_gain": figures["loop_gain"],

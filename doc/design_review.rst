@@ -3,8 +3,11 @@ Botquil design review
 ==========================
 
 The plan was reviewed against the specification before design, a second time
-by reading the plan alone (findings 15 to 17), and a third time after the first
-transistor cut (findings 18 to 26). The table below keeps each finding that
+by reading the plan alone (findings 15 to 17), a third time after the first
+transistor cut (findings 18 to 26), and a fourth time when the loop model and
+the sequencer's settings were added (findings 27 to 32). The fourth review
+read the sequencer, the model, the model bench and the sequencer's benches,
+and ran the model and the sequencer bench in Icarus, but no ngspice. The table below keeps each finding that
 held, its severity, what was done and the test or run that covers it. "Open"
 names the row of signoff/pending that holds it.
 
@@ -200,4 +203,53 @@ names the row of signoff/pending that holds it.
        one integrator and compares its current at the top of the ramp with
        its start.
      - crossing_replica_headroom in botquil_crossings.
-
+   * - 27
+     - WIDTH up to 122 cycles was accepted. The loop gain grows with the
+       width (L = 0.09 WIDTH at typical, rho |1 - L| over 1 from 22), so WIDTH
+       40 leaves 130 nA in the model, and from about 12 cycles at full scale
+       the integrators run out of headroom at slow.
+     - serious
+     - WIDTH is refused above 10 cycles, for which the swing and loop gain are
+       sized. Over 1 to 10 cycles the model at code 63 stays under 100 nA
+       with one 2 us cycle stretched at typical, slow and fast.
+     - seq_bench refuses WIDTH 11 (sequencer_bench). Width sweep of the model
+       in the datasheet.
+   * - 28
+     - RST_N asserted inside a pulse cuts it and leaves its first phase on Cw
+       (22.8 nC for two cycles of a cathodic phase), which the loop never
+       sees.
+     - minor
+     - None in the logic. RST_N is asserted between pulses, as the datasheet
+       states.
+     - None.
+   * - 29
+     - A reset while CF_SWAP is high clears it with CF_FLOAT low, so Cf is
+       reversed without floating and is briefly shorted.
+     - minor
+     - None. The state after a reset is a start error, which the loop removes
+       by 1 - L each period. Stated in the datasheet.
+     - None.
+   * - 30
+     - LOOP_EN was taken every cycle, so HOLD_CLR could clear Cf inside a
+       period, while Cf floats or while it sets the second phase.
+     - minor
+     - LOOP_EN is taken at cycle 0, as STIM_EN is.
+     - seq_bench checks HOLD_CLR against LOOP_EN taken at the period start
+       (sequencer_bench).
+   * - 31
+     - The model rebuilt the replica's correction copy from the sink's table
+       and one ratio, which drops the copy's own offset (9.7 nA against 8.1 nA
+       at v = 0, typical), so starts far off the orbit and a first-to-second
+       copy difference were mispredicted.
+     - minor
+     - The model takes the replica's first-phase copy and its own table over
+       v from the block bench.
+     - tests/test_model.py (a copy offset moves the settled state as the loop
+       equation says). The model bench prints copy_offset_na.
+   * - 32
+     - A and B differ by 4P/(g T), not 2P/(g T), with P half the difference
+       of cathodic and anodic charge.
+     - minor
+     - The project's own text uses 4P/(g T).
+     - The model bench prints the settled pair (state_a_mv, state_b_mv),
+       about 0.52 V apart at typical.

@@ -39,10 +39,11 @@ module botquil_loop_model (
   real i_dac;                        // DAC sink at code 63, A
   real i_fix;                        // correction in the first phase, A
   real corr_v [0:TABLE_POINTS-1];    // correction characteristic: v, V
-  real corr_i [0:TABLE_POINTS-1];    // and sink current, A
+  real corr_i [0:TABLE_POINTS-1];    // sink current, A
+  real corr_rep [0:TABLE_POINTS-1];  // and the replica's copy of it, A
   int  corr_points;
   real r_dac;                        // replica copy ratio of the DAC bits
-  real r_cor;                        // replica copy ratio of the correction
+  real rep_fix;                      // replica copy of the first-phase correction, A
   real c1, c2;                       // integrator capacitance, F
   real v_reset;                      // integrator reset level, V
   real a;                            // SC step gain, with its sign
@@ -54,8 +55,8 @@ module botquil_loop_model (
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
-  // One "name value" line a figure, and "corr_v" and "corr_i" followed by
-  // corr_points values each. Lines from "#" are comments. A missing or
+  // One "name value" line a figure, and "corr_v", "corr_i" and "corr_rep"
+  // followed by corr_points values each. Lines from "#" are comments. A missing or
   // unknown name stops the run.
   string path;
   int    seen;
@@ -78,14 +79,15 @@ module botquil_loop_model (
         if (count != 1 || corr_points < 2 || corr_points > TABLE_POINTS)
           $fatal(1, "model: bad corr_points in %s", path);
         seen = seen | (1 << 0);
-      end else if (name == "corr_v" || name == "corr_i") begin
+      end else if (name == "corr_v" || name == "corr_i" || name == "corr_rep") begin
         for (k = 0; k < corr_points; k++) begin
           if ($fscanf(file, "%f", value) != 1)
             $fatal(1, "model: short %s table in %s", name, path);
-          if (name == "corr_v") corr_v[k] = value;
-          else                  corr_i[k] = value;
+          if (name == "corr_v")      corr_v[k]   = value;
+          else if (name == "corr_i") corr_i[k]   = value;
+          else                       corr_rep[k] = value;
         end
-        seen = seen | ((name == "corr_v") ? (1 << 1) : (1 << 2));
+        seen = seen | ((name == "corr_v") ? (1 << 1) : (name == "corr_i") ? (1 << 2) : (1 << 15));
       end else begin
         if ($fscanf(file, "%f", value) != 1)
           $fatal(1, "model: no value for %s in %s", name, path);
@@ -93,7 +95,7 @@ module botquil_loop_model (
         if      (name == "i_dac"  ) begin i_dac   = value; seen = seen | (1 <<  3); end
         else if (name == "i_fix"  ) begin i_fix   = value; seen = seen | (1 <<  4); end
         else if (name == "r_dac"  ) begin r_dac   = value; seen = seen | (1 <<  5); end
-        else if (name == "r_cor"  ) begin r_cor   = value; seen = seen | (1 <<  6); end
+        else if (name == "rep_fix") begin rep_fix = value; seen = seen | (1 <<  6); end
         else if (name == "c1"     ) begin c1      = value; seen = seen | (1 <<  7); end
         else if (name == "c2"     ) begin c2      = value; seen = seen | (1 <<  8); end
         else if (name == "v_reset") begin v_reset = value; seen = seen | (1 <<  9); end
@@ -106,7 +108,7 @@ module botquil_loop_model (
       end
     end
     $fclose(file);
-    if (seen != (1 << 15) - 1)
+    if (seen != (1 << 16) - 1)
       $fatal(1, "model: %s lacks figures (mask %h)", path, seen);
     for (k = 1; k < corr_points; k++)
       if (corr_v[k] <= corr_v[k-1])
@@ -117,14 +119,19 @@ module botquil_loop_model (
   // Correction characteristic
   // --------------------------------------------------------------------------
   // Linear between the table's points. Beyond its ends the sink is held at
-  // the end value, as the amplifier's swing and the sink's range are.
-  function automatic real correction(input real v);
-    int k;
-    if (v <= corr_v[0])             return corr_i[0];
-    if (v >= corr_v[corr_points-1]) return corr_i[corr_points-1];
+  // the end value, as the amplifier's swing and the sink's range are. The
+  // replica's copy has a table of its own, because its ratio to the sink
+  // moves with v by the copy's own offset.
+  function automatic real lookup(input real v, input bit replica);
+    int  k;
+    real low, high;
     k = 1;
-    while (corr_v[k] < v) k++;
-    return corr_i[k-1] + (corr_i[k] - corr_i[k-1]) * (v - corr_v[k-1]) / (corr_v[k] - corr_v[k-1]);
+    while (k < corr_points - 1 && corr_v[k] < v) k++;
+    low  = replica ? corr_rep[k-1] : corr_i[k-1];
+    high = replica ? corr_rep[k]   : corr_i[k];
+    if (v <= corr_v[0])             return replica ? corr_rep[0] : corr_i[0];
+    if (v >= corr_v[corr_points-1]) return high;
+    return low + (high - low) * (v - corr_v[k-1]) / (corr_v[k] - corr_v[k-1]);
   endfunction
 
   function automatic real held(input real v);
@@ -197,7 +204,7 @@ module botquil_loop_model (
   // --------------------------------------------------------------------------
   always @(DAC_ON or CORR_FIX or CORR_VAR or HI_A or HI_B or LO_A or LO_B or REP_1 or REP_2
            or INT_RST or SC_SAMPLE or SC_STEP or CF_FLOAT or CF_SWAP or HOLD_CLR) begin
-    real i_dac_now, i_corr_now;
+    real i_dac_now, i_corr_now, i_copy_now;
 
     advance();
 
@@ -222,12 +229,13 @@ module botquil_loop_model (
 
     // sink, bridge and replica
     i_dac_now  = i_dac * DAC_ON / 63.0;
-    i_corr_now = CORR_FIX ? i_fix : (CORR_VAR ? correction(v) : 0.0);
+    i_corr_now = CORR_FIX ? i_fix   : (CORR_VAR ? lookup(v, 1'b0) : 0.0);
+    i_copy_now = CORR_FIX ? rep_fix : (CORR_VAR ? lookup(v, 1'b1) : 0.0);
     i_sink     = i_dac_now + i_corr_now;
     if (HI_B && LO_A)      i_tissue = i_sink;
     else if (HI_A && LO_B) i_tissue = -i_sink;
     else                   i_tissue = 0.0;
-    i_replica  = i_dac_now / r_dac + i_corr_now / r_cor;
+    i_replica  = i_dac_now / r_dac + i_copy_now;
     into_c1    = REP_1;
     into_c2    = REP_2;
   end

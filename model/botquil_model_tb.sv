@@ -12,12 +12,12 @@ module botquil_model_tb;
   // +periods=N +code=C +skew=-1|0|1 +loop_en=0|1 +start_mv=X
   // +step_period=P +step_code=C   code from period P on (periods count from 1)
   // +gap_period=P                 STIM_EN low for period P
-  int  periods, code, skew, loop_en, step_period, step_code, gap_period;
+  // +width=W +period=P           phase width and period in cycles
+  int  periods, code, skew, loop_en, step_period, step_code, gap_period, width, period_cycles;
   real start_mv;
 
   localparam real HALF    = 10_000.0;   // ns, 50 kHz clock
   localparam real STRETCH = 2_000.0;    // ns, 1 % of a phase
-  localparam int  STRETCH_CYCLE = 5;    // cycle of the phase that is stretched
 
   // --------------------------------------------------------------------------
   // Sequencer and model
@@ -36,11 +36,11 @@ module botquil_model_tb;
       .STIM_EN       (stim_en),
       .LOOP_EN       (loop_en[0]),
       .LEAD          (1'b0),
-      .WIDTH         (8'd10),
+      .WIDTH         (width[7:0]),
       .GAP           (8'd2),
       .RESET_CYCLES  (8'd1),
       .CORR_DELAY    (8'd2),
-      .PERIOD        (8'd100),
+      .PERIOD        (period_cycles[7:0]),
       .DAC_ON        (dac_on),
       .CORR_FIX      (corr_fix),
       .CORR_VAR      (corr_var),
@@ -83,8 +83,8 @@ module botquil_model_tb;
   // --------------------------------------------------------------------------
   // Clock with one stretched cycle a phase
   // --------------------------------------------------------------------------
-  // Skew +1 stretches a cycle of every cathodic phase (HI_B), -1 one of every
-  // anodic phase (HI_A).
+  // Skew +1 stretches the middle cycle of every cathodic phase (HI_B), -1
+  // that of every anodic phase (HI_A); the fifth at the default width.
   int phase_cycles;
 
   always @(posedge clk) begin
@@ -101,7 +101,7 @@ module botquil_model_tb;
       clk = 1'b1;
       #(HALF);
       clk = 1'b0;
-      #(HALF + ((phase_cycles == STRETCH_CYCLE) ? STRETCH : 0.0));
+      #(HALF + ((phase_cycles == (width + 1) / 2) ? STRETCH : 0.0));
     end
   end
 
@@ -136,6 +136,8 @@ module botquil_model_tb;
     if (!$value$plusargs("step_period=%d", step_period)) step_period = 0;
     if (!$value$plusargs("step_code=%d", step_code))     step_code = code;
     if (!$value$plusargs("gap_period=%d", gap_period))   gap_period = 0;
+    if (!$value$plusargs("width=%d", width))             width = 10;
+    if (!$value$plusargs("period=%d", period_cycles))    period_cycles = 100;
 
     period   = 0;
     code_now = code[5:0];

@@ -40,6 +40,7 @@ module botquil_seq (
   localparam logic [7:0] DEFAULT_RESET_CYCLES = 8'd1;
   localparam logic [7:0] DEFAULT_CORR_DELAY   = 8'd2;
   localparam logic [7:0] DEFAULT_PERIOD       = 8'd100;
+  localparam logic [7:0] MAX_WIDTH            = 8'd10;
 
   // The longest sum, RESET_CYCLES + 2 WIDTH + GAP + CORR_DELAY + 5, reaches
   // 1280 with every setting at 255, so sums are carried in 11 bits.
@@ -49,7 +50,9 @@ module botquil_seq (
   // Setting rules
   // --------------------------------------------------------------------------
   // The low side of a phase closes one cycle before its sink window and opens
-  // one cycle after it, so GAP below 2 would let LO_A and LO_B overlap.
+  // one cycle after it, so GAP below 2 would let LO_A and LO_B overlap. The
+  // integrators' swing and the loop gain are sized for 10-cycle phases at full
+  // scale, so a longer phase is refused.
   logic [SUM_BITS-1:0] float_last_in;
   logic                settings_valid;
 
@@ -57,6 +60,7 @@ module botquil_seq (
                         + SUM_BITS'(GAP) + SUM_BITS'(CORR_DELAY) + SUM_BITS'(5);
 
   assign settings_valid = (WIDTH        >= 8'd1)
+                       && (WIDTH        <= MAX_WIDTH)
                        && (GAP          >= 8'd2)
                        && (RESET_CYCLES >= 8'd1)
                        && (CORR_DELAY   >= 8'd2)
@@ -173,6 +177,8 @@ module botquil_seq (
   // --------------------------------------------------------------------------
   // Registered outputs
   // --------------------------------------------------------------------------
+  // HOLD_CLR follows LOOP_EN only at the edge that starts cycle 0, so that Cf
+  // is never cleared while it floats or while it sets a correction.
   logic cathodic, anodic, low_cathodic, low_anodic;
 
   assign cathodic     = stim_held && (anodic_first ? phase2 : phase1);
@@ -213,7 +219,7 @@ module botquil_seq (
       SC_STEP       <= stim_held && step;
       CF_FLOAT      <= stim_held && float_window;
       CF_SWAP       <= CF_SWAP ^ (stim_held && swap);
-      HOLD_CLR      <= !LOOP_EN;
+      HOLD_CLR      <= start ? !LOOP_EN : HOLD_CLR;
       SETTING_ERROR <= !settings_valid;
     end
   end

@@ -14,27 +14,28 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="never 
 # the plan's figures with a straight-line correction: 126 uA DAC, 4 uA
 # correction, g 5 uA/V limited to 0 to 8 uA, a 12, 1:500 onto 30 pF
 RATIO, CAP, G, FIX = 500.0, 30e-12, 5e-6, 4e-6
-PLAN = {"i_dac": 126e-6, "i_fix": FIX, "r_dac": RATIO, "r_cor": RATIO, "c1": CAP, "c2": CAP,
+PLAN = {"i_dac": 126e-6, "i_fix": FIX, "r_dac": RATIO, "rep_fix": FIX / RATIO, "c1": CAP, "c2": CAP,
         "v_reset": 0.4, "a": 12.0, "e": 0.01, "rho": 0.97, "a0": 1e9, "vos": 0.0}
 
 # The orbit holds to the model's exact sums within this, far under the
-# 2P/(gT) of about 0.25 V between A and B
+# 4P/(gT) of about 0.5 V between A and B
 STATE_TOLERANCE = 1e-6      # V
 RESIDUAL_TOLERANCE = 1e-12  # A
 
 
-def write(path, values, volts=np.linspace(-1.2, 1.2, 25)):
+def write(path, values, volts=np.linspace(-1.2, 1.2, 25), copy_offset=0.0):
     currents = np.clip(FIX + G * volts, 0.0, 8e-6)
     lines = [f"{name} {value:.12e}" for name, value in values.items()]
     lines += [f"corr_points {len(volts)}", "corr_v " + " ".join(f"{v:.12e}" for v in volts),
-              "corr_i " + " ".join(f"{i:.12e}" for i in currents)]
+              "corr_i " + " ".join(f"{i:.12e}" for i in currents),
+              "corr_rep " + " ".join(f"{i / RATIO + copy_offset:.12e}" for i in currents)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def orbit_blocks(values):
     return Blocks(i_dac=values["i_dac"], i_fix=values["i_fix"], i_var0=FIX, g=G,
-                  k_dac=1 / (values["r_dac"] * values["c1"]), k_cor=1 / (values["r_cor"] * values["c2"]),
+                  k_dac=1 / (values["r_dac"] * values["c1"]), k_cor=1 / (RATIO * values["c2"]),
                   a=values["a"], e=values["e"], rho=values["rho"])
 
 
@@ -76,6 +77,20 @@ def test_compression_slows_a_far_start(tmp_path):
     near = loop_model.run("near", periods=3, start_mv=100.0)
     far = loop_model.run("far", periods=3, start_mv=1100.0)
     assert abs(near[2].state) / 0.1 < abs(far[2].state) / 1.1
+
+
+def test_second_phase_copy_offset_moves_the_state(tmp_path):
+    """A replica copy that carries more in the second phase than in the first
+    moves the settled v by rho a offset T / C / (1 + rho (1 - L))."""
+    offset = 1e-9
+    shifted = model.Model(tmp_path, write(tmp_path / "params.txt", PLAN, copy_offset=offset))
+    records = shifted.run("offset", periods=60, skew=0)
+    first, second = model.settled_pair(records)
+    expected = settled_pair(orbit_blocks(PLAN), 0)
+    loop_gain = PLAN["a"] * G * 200e-6 / (RATIO * CAP)
+    shift = PLAN["rho"] * PLAN["a"] * offset * 200e-6 / CAP / (1 + PLAN["rho"] * (1 - loop_gain))
+    assert first - expected[0] == pytest.approx(shift, rel=0.02)
+    assert second - expected[1] == pytest.approx(shift, rel=0.02)
 
 
 def test_missing_figure_stops_the_model(tmp_path):
