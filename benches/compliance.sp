@@ -49,7 +49,7 @@ XKS    vddh 0 sinks vmid vmid ibcor vcas on offl botquil_csink
 XBS    vddh 0 eas ebs sinks offh hin lo offl botquil_bridge
 VMS    ebs eas 0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e13
 .tran 0.2u 220u
 .control
 set num_threads=1

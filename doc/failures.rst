@@ -420,3 +420,20 @@ Fix
    at 3.5996 V. The 3.604 V is now across the high sides' gate inputs,
    which a shifter's falling edge drives 3.6 mV under VSS, the overshoot of
    lshift_stress and bridge_onset_stress.
+
+25. Compliance bench without an operating point at ss with bcs passives
+-----------------------------------------------------------------------
+
+Symptom
+   After the 150 fF on GC (entry 24), the compliance bench at the crossing
+   ss_bcs stopped with "Transient op failed, timestep too small" at the low
+   side's isolation diode (signoff run of botquil_crossings, commit 9ed0906's
+   parent).
+
+Cause
+   Source stepping and the transient operating point both failed to settle
+   the floating wells of the open bridge in the load branch.
+
+Fix
+   The bench carries rshunt = 1e13 Ohm, as the loop bench does. The figure at
+   ss_bcs is 0.002 %.
