@@ -205,7 +205,7 @@ names the row of signoff/pending that holds it.
      - crossing_replica_headroom in botquil_crossings.
    * - 27
      - WIDTH up to 122 cycles was accepted. The loop gain grows with the
-       width (L = 0.09 WIDTH at typical, rho |1 - L| over 1 from 22), so WIDTH
+       width (L = 0.09 WIDTH at typical, rho (L - 1) over 1 from 22), so WIDTH
        40 leaves 130 nA in the model, and from about 12 cycles at full scale
        the integrators run out of headroom at slow.
      - serious

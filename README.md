@@ -12,12 +12,13 @@ delivered pulse and Cf is reversed with it, so every constant error of the
 measurement path cancels over each pair of periods. The main figure is the
 residual electrode DC current, which must stay under 100 nA.
 
-This release closes the corners and crossings around the first transistor
-cut, adds power sequencing, cuts the channel's run time with one shared VDDL
-sense, and draws the one block whose matching sets a specification row, the
-common-centroid DAC unit array, which every run now simulates from its
-extracted layout. The loop model, the sequencer's settings, bench and flow,
-and the datasheet come later and stand in `signoff/pending`.
+The channel is complete to the specification: every analog block on
+transistors over corners, crossings and supply sequencing, the drawn and
+extracted DAC unit array, a real-number SystemVerilog model of the loop that
+takes its figures from block benches at each corner and mismatch seed, the
+pulse sequencer with its settings, self-checking bench, reset test and stock
+OpenROAD flow, and the datasheet, doc/datasheet.rst. What is not met stands in
+signoff/pending.
 
 ## 1 Block diagram
 
@@ -45,83 +46,82 @@ and the datasheet come later and stand in `signoff/pending`.
 
 ## 2 Results
 
-The table below gives each figure with its view and the run that made it.
-Unless a row says otherwise, the run is the signoff run of every configuration
-made by .ci/run on a clean clone of commit 422cfed (2026-12-23, empty HOME,
-8 cores). "Extracted array" means that the DAC array was simulated from its
-drawn layout with extracted capacitance while the other blocks were
-schematics with estimated wire loads. signoff labels such a figure "on the
-schematic" whenever any block of the bench is a schematic, and "met" only
-where every block is drawn, as for the array alone. Typical is tt, 3.3 V,
-1.2 V, 27 C.
+The table below gives the main figures with their view and the run that made
+them. The run is the signoff run of every configuration made by .ci/run on a
+clean clone of commit 1e86e49 (2026-12-23, empty HOME, 8 cores), unless a row
+names another. "Extracted array" means that the DAC array was simulated from
+its drawn layout with extracted capacitance while the other blocks were
+schematics with estimated wire loads; signoff labels such a figure "on the
+schematic". "Model" is the SystemVerilog loop model with the block figures
+of the same corner and seed. The datasheet holds every row, the model's
+figures, the supply current by block, the amplifier's stability, start-up and
+a noise estimate.
 
 | Figure | Limit | Typical | Slow | Fast | View | Run |
 |---|---|---|---|---|---|---|
-| Residual, worst of skew -1, 0, +1 (nA) | 100 | 4.15 | 8.55 | 0.82 | extracted array | loop |
-| Residual at skew -1 / 0 / +1, signed (nA) | | +4.15 / +0.57 / -3.56 | +8.55 / +0.54 / -7.93 | -0.82 / -0.73 / -0.52 | extracted array | loop |
-| Settling between pairs (nA) | 2 | 0.55 | 0.39 | 1.00 | extracted array | loop |
-| Handover at the end of period 1 (mV) | 20 | 5.9 | 4.4 | 9.9 | extracted array | loop |
-| Model against transistors, skew +-1 (nA) | 20 | 0.49 | 0.40 | 1.13 | extracted array | loop |
-| Loop gain L (own range 0.6 to 1.4) | | 0.902 | 0.634 | 1.331 | extracted array | loop (block benches) |
-| Start 200 mV off: tracking (mV) / shrink per period | 20 / 0.6 | 4.1 / 0.09 | 25.9 / 0.50 | 9.5 / 0.56 | extracted array | loop_offset, skew +1 |
+| Residual, worst of skew -1, 0, +1 (nA) | 100 | 4.19 | 8.70 | 0.87 | extracted array | loop |
+| Residual over 10 mismatch seeds (nA) | 100 | 8.18 | 13.99 | 4.14 | model | model |
+| Residual over periods 7 to 10 after a code step 10 to 63, 10 seeds (nA) | 100 | 8.18 | 13.88 | 4.15 | model | model |
+| Open-loop residual at skew +1 (nA) | | 130.25 | 129.73 | 130.76 | extracted array | open_loop, signoff sim of commit 1e86e49 |
+| Model against transistors, skew +-1 (nA) | 20 | 0.52 | 0.55 | 0.92 | extracted array and model | loop |
+| Settling between pairs (nA) | 2 | 0.53 | 0.36 | 0.97 | extracted array | loop |
+| Handover at the end of period 1 (mV) | 20 | 6.0 | 4.4 | 9.9 | extracted array | loop |
+| Start 200 mV off: tracking (mV) / error left per period | 20 / 0.6 | 5.8 / 0.09 | 5.4 / 0.49 | 12.6 / 0.599 | extracted array | loop_offset, skew +1 |
+| Loop gain L (own range 0.6 to 1.4) | | 0.905 | 0.636 | 1.336 | extracted array | loop (block benches) |
+| DC drift across Cw over 1000 periods, 10 seeds, stretch (mV) | 50 | 9.0 | 14.6 | 5.0 | model | model |
 | Supply current, excluding stimulation (uA) | 40 | 29.6 | 28.8 | 31.1 | extracted array | loop |
-| Largest electrode terminal voltage (V) | | 3.66 | 3.35 | 3.93 | extracted array | loop |
-| Largest device voltage, bridge and sink outputs (V) | 3.6 | 3.31 | 3.01 | 3.625 | extracted array | loop |
-| One loop run, ngspice CPU (s) | 480 (target) | 354 to 364 | 353 to 356 | 344 to 350 | extracted array | loop (channel_cpu_s) |
-| DAC INL / DNL, array alone, 10 seeds (LSB) | 0.5 | 0.097 / 0.175 | 0.103 / 0.185 | 0.089 / 0.160 | extracted array | dac_lin (both configurations) |
-| DAC INL / DNL with cascodes and bias, 10 seeds (LSB) | 0.5 | 0.077 / 0.155 | 0.082 / 0.164 | 0.070 / 0.141 | extracted array | dac_full |
-| Full-scale error into 5 kOhm and Cw (%) | 2 | | 0.004 | | schematic | compliance |
-| Integrator phase margin, worst of three, with the correction sink and replica as load (deg) | 60 | 87.2 | 89.7 | 71.4 | schematic | integ_pm |
-| Level-shifter fail-safe (us) | 20 | 0.72 | 1.29 | 0.61 | schematic | lshift |
-| Level-shifter device stress (V) | 3.6 | 3.34 | 3.04 | 3.638 | schematic | lshift |
-| VDDL sense trips falling / releases rising (V) | 0.75 / 1.08 | 0.884 / 0.902 | 0.832 / 0.855 | 0.923 / 0.939 | schematic | lshift |
-| Bridge drop, high / low side at 130 uA (mV) | 50 | 31 / 37 | 35 / 41 | 29 / 37 | schematic | bridge |
-| Open bridge leakage (nA) | 5 | 0.002 | 0.000 | 0.35 | schematic | bridge |
-| Second-phase onset: residual moved by the open high sides, Rs 10 Ohm (nA) | 3 | 0.12 | 0.004 | 1.05 | schematic | bridge_onset |
-| Second-phase onset: largest device voltage (V) | 3.6 | 3.31 | 3.04 | 3.608 | schematic | bridge_onset |
-| Electrode current after VDDH up with VDDL at 0 / VDDL stepped off / VDDL ramped down (nA) | 100 | 0.0003 / 0.012 / 0.002 | 0.0003 / 0.0002 / 0.0001 | 0.0003 / 0.009 / 0.022 | schematic | power |
+| DAC INL / DNL, array alone, 10 seeds (LSB) | 0.5 | 0.097 / 0.175 | 0.103 / 0.185 | 0.089 / 0.160 | extracted array | dac_lin |
+| Full-scale error into 5 kOhm and Cw (%) | 2 | | 0.0022 | | extracted array | compliance |
+| Integrator phase margin, worst of three (deg) | 60 | 87.2 | 89.7 | 71.4 | schematic | integ_pm |
+| Largest device voltage, bridge and sink outputs (V) | 3.6 | 3.31 | 3.00 | 3.604 | extracted array | loop |
+| Level-shifter device voltage (V) | 3.6 | 3.34 | 3.04 | 3.638 | schematic | lshift |
+| Second-phase onset, device voltage (V) | 3.6 | 3.31 | 3.04 | 3.606 | schematic | bridge_onset |
+| Sequencer bench failures / unknown outputs after reset (RTL and routed) | 0 | 0 / 0 and 0 | | | logic | seq_bench, seq_flow |
+| Sequencer setup / hold slack, slow and fast Liberty, 5 % derate (ns) | 0 | 15993.9 / 0.102 | | | logic | seq_flow |
+| Sequencer router violations | 0 | 0 | | | logic | seq_flow |
 
-The closed loop leaves 3.6 nA of a lengthened cathodic phase at typical,
-where the open loop leaves 130.3 nA (open_loop, `make open-loop`, signoff sim
-of 2026-12-22 on the first cut; not repeated in this release). The residual
-stretch target of 25 nA is met at every corner run. Four figures are not met
-and stand in signoff/pending with their attempts: the largest device voltage
-at fast in the whole channel (3.625 V) and in the onset bench (3.608 V), and
-the level shifter's edge overshoot (3.638 V), all a few millivolts to a few
-tens of millivolts over 3.6 V for nanoseconds at VDDH = 3.6 V, and the offset
-start at slow, which parts from the straight-line loop equation by 25.9 mV
-and is to be judged against the loop model.
+The loop removes 97.3 % of the open-loop residual at typical, 93.9 % at slow
+and 99.6 % at fast. The residual stretch target of 25 nA is met at every
+corner, on transistors and over the mismatch set. Three of the project's own
+rows are not met and stand in signoff/pending with their attempts: the
+largest device voltage at fast in the whole channel (3.604 V), in the onset
+bench (3.606 V) and in the level shifter (3.638 V), each an overshoot of a
+few millivolts past a rail for about a nanosecond at VDDH = 3.6 V.
 
 The drawn array alone has its own configuration, signoff/botquil_dac_array,
 which ended SIGNOFF PASS in the same run: zero DRC errors, LVS matching 64
-devices and 9 ports, 1,203 fF of extracted wiring, 102.7 um by 61.9 um
-(6,360 um2), and the planted bit-5-to-bit-4 wiring fault caught by LVS. The
-planted Miller-capacitor fault (a fifth of its area) was caught by
-integrator_pm in the channel's configuration.
+devices and 9 ports, 102.7 um by 61.9 um (6,360 um2). The four planted faults
+were caught: the correction sign reversed in the SC sampling switches
+(model_residual_nominal, 522 nA), the Miller capacitor cut to a fifth
+(integrator_pm, 27.1 deg at fast), a unit of bit 5 wired to bit 4 in the
+layout (lvs) and a lead that never toggles (sequencer_bench, 386 failed
+checks).
 
-![Loop bench at typical, skew +1](doc/plots/loop_typical_skew1.png)
+![Electrode current over one period, typical, skew +1](doc/plots/electrode_current.png)
+
+![Correction settling from a 200 mV offset, transistors and model](doc/plots/correction_settling.png)
 
 ![DAC unit array, 8x8 common centroid with a ring of dummies](doc/plots/dac_array_layout.png)
 
 ### 2.1 Run time
 
-One loop run is the whole channel on transistors (660 MOS devices) with the
-sequencer in Icarus through d_cosim, for four periods (8 ms). The shared VDDL
-sense took the channel from 968 to 660 MOS, although the new bridge holds 18
-more, and the largest time step went from 0.5 us to 2 us with KLU. The table below gives the CPU time of the
-whole-channel transient at typical, skew +1, measured on this machine in one
-session, with other simulations sharing its 8 cores.
+One loop run is the whole channel on transistors (660 MOS devices plus the
+kit's buffers) with the sequencer in Icarus through d_cosim, for four periods
+(8 ms). The table below gives the CPU time of the whole-channel transient at
+typical, skew +1.
 
 | Channel | channel_cpu_s | Run |
 |---|---|---|
-| Before: commit 953a5bb, 968 MOS with a sense in every shifter, 0.5 us step | 748 | signoff sim, 2026-12-22 |
-| After: shared sense, 2 us step, KLU, well-selected bridge | 347 | signoff sim, 2026-12-22 |
-| After, as signed off (commit 422cfed) | 354 | signoff run in .ci/run, 2026-12-23 |
+| Commit 953a5bb, 968 MOS with a sense in every shifter, 0.5 us step | 748 | signoff sim, 2026-12-22 |
+| Commit 422cfed, shared sense, 2 us step, KLU | 354 | signoff run in .ci/run, 2026-12-23 |
+| Commit 1e86e49 | 394 | signoff run in .ci/run, 2026-12-23 |
 
-The SC integrator's block bench, run at the start of every loop run, fell
-from about 150 s to 25 s with a 1 us largest step. The whole of .ci/run took
-910 s of wall time and 92.4 CPU minutes (commit 422cfed), under the 200 CPU
-minutes that a 2-core machine can spend within its 120-minute limit.
+Every loop run stays under 8 CPU minutes (356 to 398 s). The whole of .ci/run
+on commit 1e86e49 took 1,255 s of wall time and 118.2 CPU minutes, under the
+200 CPU minutes that a 2-core machine can spend within its 120-minute limit.
+The model bench (33 runs of about 35 s), the sequencer's flow (about 320 s)
+and the two new faults added about 17 CPU minutes to the 101.2 of the release
+before it.
 
 ### 2.2 Crossings
 
@@ -134,15 +134,15 @@ bench there, all from schematics.
 
 | Figure | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| Loop gain L | 0.6 to 1.4 | 0.636 | 1.329 | 1.197 | 0.733 |
+| Loop gain L | 0.6 to 1.4 | 0.638 | 1.333 | 1.202 | 0.735 |
 | Replica current droop at the top of a 268 nA ramp (%) | 1 | 0.069 | 0.029 | 0.174 | 0.036 |
 | Integrator phase margin (deg) | 60 | 89.3 | 71.5 | 82.7 | 87.9 |
-| Full-scale error into 5 kOhm and Cw (%) | 2 | 0.010 | 0.006 | 0.004 | 0.029 |
+| Full-scale error into 5 kOhm and Cw (%) | 2 | 0.010 | 0.006 | 0.002 | 0.029 |
 | DAC INL / DNL, nominal devices (LSB) | 0.5 | 0.003 / 0.003 | 0.002 / 0.002 | 0.003 / 0.003 | 0.002 / 0.002 |
 | Bridge drop, high / low side (mV) | 50 | 31 / 41 | 34 / 37 | 35 / 40 | 29 / 37 |
 | Open bridge leakage (nA) | 5 | 0.000 | 0.33 | 0.000 | 0.35 |
 | Onset: residual moved by open high sides (nA) | 3 | 0.005 | 0.96 | 0.003 | 1.10 |
-| Onset: largest device voltage (V) | 3.6 | 3.609 | 3.007 | 3.039 | 3.607 |
+| Onset: largest device voltage (V) | 3.6 | 3.606 | 3.006 | 3.039 | 3.606 |
 | Level-shifter fail-safe (us) | 20 | 0.56 | 0.84 | 1.17 | 0.64 |
 | Level-shifter delay, rise / fall (ns) | 200 | 31.9 / 33.5 | 20.3 / 20.1 | 26.4 / 27.8 | 20.5 / 20.3 |
 | Level-shifter device stress (V) | 3.6 | 3.643 | 3.038 | 3.047 | 3.636 |
@@ -179,8 +179,15 @@ make test       # builds the netlists and the co-simulation library, runs the te
 `make open-loop` runs the same channel with LOOP_EN low, which gives the
 open-loop residual. `make low-rs` runs it at fast, skew +1, with the smallest
 series resistance (10 Ohm). `make crossings` runs the short block benches at
-the four crossings, `make gds` draws the DAC array into build/gds, and
-`make signoff` runs the whole sign-off of every configuration, as CI does.
+the four crossings, `make gds` draws the DAC array into build/gds,
+`make model-params` regenerates the model's figures at typical that the
+sequencer bench reads (model/botquil_loop_typical.txt), and `make signoff`
+runs the whole sign-off of every configuration, as CI does. The model, the
+sequencer bench and the flow run on their own with
+`signoff sim signoff/botquil.toml model --corner typical --samples 0`,
+`signoff sim signoff/botquil.toml seq_bench` and
+`signoff sim signoff/botquil.toml seq_flow`. The datasheet's plots are made
+by `python3 tools/plots.py build/signoff/botquil` after a signoff run.
 
 ## 4 Required tools
 
@@ -189,15 +196,17 @@ the four crossings, `make gds` draws the DAC array into build/gds, and
 | signoff | the project's sign-off: corners, benches, rows and the pending list. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and d_cosim | every simulation |
 | xschem | schematics and their netlists |
-| Icarus Verilog | the sequencer in co-simulation |
+| Icarus Verilog | the sequencer in co-simulation, the loop model, the sequencer's bench and reset test |
+| OpenROAD flow scripts at $FLOW_HOME, with yosys, openroad and sta | the sequencer's stock flow on sg13g2_stdcell |
 | IHP SG13G2 PDK at $PDK_ROOT | device models, standard cells and xschem symbols |
-| Python 3 with numpy, scipy, pytest | measurements and their tests (installed by .ci/run) |
+| Python 3 with numpy, scipy, pytest | measurements and their tests (installed by .ci/run); matplotlib for tools/plots.py only |
 | KLayout with its Python module ($PYTHON_EXE) | the DAC array's layout script, with the kit's PCells |
 | Magic and netgen | extraction and LVS of the drawn array, run by signoff |
 
 ## 5 Pins
 
-The table below lists the pins of the top level, spice/botquil.spice.
+The table below lists the pins of the top level, spice/botquil.spice. The
+sequencer's pins and settings are given in the datasheet.
 
 | Pin | Type | Direction | Range |
 |---|---|---|---|
@@ -220,9 +229,12 @@ The table below lists the pins of the top level, spice/botquil.spice.
 | xschem/ | schematics and symbols, generated by tools/sch_place.py (`make schematics`) |
 | spice/ | top level and the bench-side sequencer drive |
 | rtl/ | sequencer and its d_cosim wrapper |
+| model/ | real-number loop model, its testbench and its figures at typical (generated by `make model-params`) |
+| flow/ | the sequencer's configuration of the stock OpenROAD flow, its SDC and timing script |
 | layout/ | KLayout script of the DAC array and its make rules |
-| benches/ | ngspice decks of the benches |
-| botquil/ | loop bench, loop equation and measurements (Python) |
+| benches/ | ngspice decks of the benches, and the sequencer's testbenches |
+| botquil/ | loop and model benches, sequencer bench and flow commands, loop equation and measurements (Python) |
+| tools/ | schematic placer and the datasheet's plot script |
 | tests/ | pytest tests, in tests/cases the block checks and logs written here, in tests/cases/faults the planted faults |
 | signoff/ | sign-off configurations (channel, drawn array, crossings), the copies of the locked limits, and the pending list |
-| doc/ | design review, design failures and plots |
+| doc/ | datasheet, design review, design failures and plots (generated by tools/plots.py, and the layout view by layout/botquil_dac_array.py --png) |
