@@ -8,7 +8,7 @@ whole channel from the model's settled state, and measures four periods.
 Works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a signoff
 command bench, or in any folder given the same variables.
 
-    python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--rs 10] [--blocks-only]
+    python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--rs 10] [--pad-pf 10] [--blocks-only]
 """
 import argparse
 import os
@@ -77,7 +77,7 @@ def stage_cosim(setting):
     (setting.folder / "seq_drive.spice").write_text(drive.replace("$ROOT/build/cosim/botquil_seq.vvp", "botquil_seq.vvp"))
 
 
-def channel_body(setting, edges, figures, start, loop_enable, rs=RS):
+def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=0.0):
     """The whole channel with its sequencer, clock, electrode and start state."""
     stop = edges[PERIODS * clock.PERIOD_CYCLES] + 5e-6
     vmid, reset = figures["vmid"], figures["v_reset"]
@@ -115,6 +115,7 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS):
         f"RS     eb_tissue e_mid {rs:.6g}",
         "CW     e_mid ea 100n",
         "RW     e_mid ea 1meg",
+        *([f"CPA    ea 0 {pad_pf:.6g}p", f"CPB    eb 0 {pad_pf:.6g}p"] if pad_pf > 0 else []),
         "",
         "* start state: the held correction of a cathodic-first period, Cs",
         "* discharged and the integrators at their reset level, as every period",
@@ -202,6 +203,7 @@ def main():
     parser.add_argument("--open-loop", action="store_true", help="LOOP_EN low, correction held at 4 uA")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="start this far from the settled state")
     parser.add_argument("--rs", type=float, default=RS, help="electrode series resistance, Ohm")
+    parser.add_argument("--pad-pf", type=float, default=0.0, help="pad and lead capacitance on each terminal, pF")
     parser.add_argument("--blocks-only", action="store_true", help="block benches and loop gain, no channel run")
     options = parser.parse_args()
     try:
@@ -214,7 +216,8 @@ def main():
         prediction = predict(loop_model, setting.skew, options.offset_mv * 1e-3, not options.open_loop)
         start = prediction.get("start", 0.0)
         edges = clock.rising_edges(FIRST_EDGE, PERIODS * clock.PERIOD_CYCLES, setting.skew, PERIODS)
-        body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs)
+        body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs,
+                                  options.pad_pf)
         stage_cosim(setting)
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)

@@ -435,6 +435,11 @@ voltage at fast is 3.6 mV over the project's 3.6 V rule, across the high
 sides' gate inputs, which a level shifter's falling edge drives under VSS
 (section 14).
 
+At the smallest series resistance (10 Ohm, fast, skew +1, with 10 pF of pad
+and lead on each terminal) the loop leaves 0.48 nA, the terminal reaches
+3.84 V and the largest device voltage is 3.605 V (make low-rs, signoff sim of
+2026-12-23 on the commit that added the pad option, extracted array).
+
 6.3 Blocks
 ----------
 
@@ -921,6 +926,5 @@ with their attempts: the largest device voltage at fast in the whole channel
 (3.604 V), in the second-phase onset bench (3.606 V) and in the level
 shifter (3.638 V), with the same two at the crossings. Each is an overshoot
 of a few millivolts to a few tens of millivolts past a rail for about a
-nanosecond at VDDH = 3.6 V. The loop at the smallest series resistance
-(10 Ohm, fast, skew +1) stops with "timestep too small" and is recorded in
-doc/failures.rst. RST_N is asserted between pulses only (section 5).
+nanosecond at VDDH = 3.6 V. RST_N is asserted between pulses only
+(section 5).

@@ -305,15 +305,20 @@ Symptom
    side closes onto the charged electrode.
 
 Cause
-   Not found. The run folder's deck failed with the default settings, without
-   KLU, with reltol = 1e-4, with trapezoidal integration, with gmin = 1e-12
-   and with a 0.5 us largest step (hand runs of the deck that signoff wrote).
-   One hand run with KLU and reltol = 1e-4 completed once but did not repeat
-   when the make target was rerun.
+   The electrode terminals had no capacitance of their own. With 10 Ohm to
+   the 100 nF of Cw, the terminal node is stiff at the instant the low side
+   closes, and the solver cut its step to nothing. The run folder's deck had
+   failed with the default settings, without KLU, with reltol = 1e-4, with
+   trapezoidal integration, with gmin = 1e-12 and with a 0.5 us largest step
+   (hand runs of the deck that signoff wrote).
 
 Fix
-   Not closed. It stands in signoff/pending as low_rs_loop. The bridge_onset
-   bench runs the bridge and sink at Rs = 10 Ohm at every corner and crossing.
+   The low-Rs bench carries 10 pF of pad and lead on each terminal
+   (loop --pad-pf 10). make low-rs then ran to its end (signoff sim of
+   2026-12-23 on the commit that added the option): residual 0.48 nA, settling
+   0.81 nA, largest terminal voltage 3.84 V and largest device voltage
+   3.605 V, across a high side's gate input as at 5 kOhm, in 540 CPU seconds.
+   The loop bench at 5 kOhm is unchanged.
 
 19. Whole-channel device voltage over 3.6 V at fast
 ---------------------------------------------------

@@ -161,11 +161,13 @@ terminal, and an open low side holds its gate on SINK, so the open high side
 conducts 4.2 pC a pulse at fast with Rs = 10 Ohm (1.05 nA of residual) where
 it conducted 176 pC (44 nA) before (bridge_onset). The closed low side,
 gated at VDDH, holds SINK under VDDH, so the DAC cascodes stay under 3.6 V.
-`make low-rs`, the whole loop at fast, skew +1, Rs = 10 Ohm, was run and
-failed: ngspice stops with "timestep too small" at 272 to 282 us, where the
-second phase's low side closes onto the charged electrode (signoff sim of
-2026-12-22, six solver settings tried). It stands in signoff/pending as
-low_rs_loop, and doc/failures.rst holds the record.
+`make low-rs` runs the whole loop at fast, skew +1, with Rs = 10 Ohm and
+10 pF of pad and lead on each terminal, which the solver needs at the second
+phase's onset (doc/failures.rst, entry 18). It gave a residual of 0.48 nA,
+settling 0.81 nA, a largest terminal voltage of 3.84 V and a largest device
+voltage of 3.605 V, the same high-side gate overshoot as at 5 kOhm (signoff
+sim of 2026-12-23 on the commit that added the pad option,
+extracted array).
 
 ## 3 Setting up and running
 
