@@ -119,6 +119,9 @@ typical, skew +1.
 Every loop run stays under 8 CPU minutes (356 to 398 s). The whole of .ci/run
 on commit 1e86e49 took 1,255 s of wall time and 118.2 CPU minutes, under the
 200 CPU minutes that a 2-core machine can spend within its 120-minute limit.
+The same figures came out of .ci/run on commit 1495efe with the machine under
+more load, where the loop runs took 455 to 503 CPU seconds and the whole run
+149.0 CPU minutes (1,373 s of wall time).
 The model bench (33 runs of about 35 s), the sequencer's flow (about 320 s)
 and the two new faults added about 17 CPU minutes to the 101.2 of the release
 before it.
