@@ -9,14 +9,13 @@ real-number loop model in Icarus.
 
     python3 -m botquil.model
 """
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, clock, ngspice
+from . import bench, clock, icarus, ngspice
 
 ROOT = bench.ROOT
 SOURCES = [ROOT / "rtl/botquil_seq.sv", ROOT / "model/botquil_loop_model.sv", ROOT / "model/botquil_model_tb.sv"]
@@ -123,35 +122,19 @@ class Model:
     def __init__(self, folder, parameters):
         self.folder = Path(folder)
         self.parameters = Path(parameters)
-        self.program = self.folder / "botquil_model.vvp"
-        try:
-            done = subprocess.run(["iverilog", "-g2012", "-s", "botquil_model_tb", "-o", str(self.program),
-                                   *map(str, SOURCES)], capture_output=True, text=True, timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise ngspice.SimulationError(f"iverilog did not run: {error}") from None
-        if done.returncode != 0:
-            raise ngspice.SimulationError(f"iverilog failed: {done.stderr.strip()[:300]}")
+        self.program = icarus.compile_bench(SOURCES, "botquil_model_tb", self.folder / "botquil_model.vvp")
 
     def run(self, name, **settings):
         """Period records of one run; settings become the testbench's plusargs."""
         arguments = [f"+model_params={self.parameters}"] + [f"+{key}={value}" for key, value in settings.items()]
-        try:
-            done = subprocess.run(["vvp", "-n", str(self.program), *arguments], cwd=self.folder,
-                                  capture_output=True, text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise ngspice.SimulationError(f"model run {name} did not finish: {error}") from None
-        (self.folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise ngspice.SimulationError(f"model run {name}: vvp exited with {done.returncode}")
-        return parse_records(done.stdout, settings.get("periods", SETTLE_PERIODS))
+        output = icarus.run_bench(self.program, self.folder / f"model_{name}.log", arguments)
+        return parse_records(output, settings.get("periods", SETTLE_PERIODS))
 
 
 def parse_records(text, periods):
     """Period lines of a model run that reached its end, periods + 1 of them."""
     if "model_run_complete" not in text:
         raise ngspice.SimulationError("model run has no end mark")
-    if "FATAL" in text or "ERROR" in text:
-        raise ngspice.SimulationError("model run reported an error")
     records = []
     for line in text.splitlines():
         if not line.startswith("period "):
