@@ -329,7 +329,7 @@ The table below holds every requirement of the specification.
      - 87.2
      - 89.7
      - 71.4
-     - schematic
+     - extracted array
      - integ_pm
    * - Supply current without stimulation and correction (uA)
      - 40
@@ -443,7 +443,9 @@ and lead on each terminal) the loop leaves 0.48 nA, the terminal reaches
 6.3 Blocks
 ----------
 
-The table below gives the block figures of the project's own rows.
+The table below gives the block figures of the project's own rows. The
+benches dac_full and bridge_onset hold the DAC array and were simulated with
+its extracted layout. The benches lshift, bridge and power are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -723,7 +725,7 @@ settled pair equals the orbit within 1 uV at every skew.
 
 The table below gives the supply current of each block, from a transient of
 the blocks on their own supplies (supply_blocks, signoff sim of commit
-1e86e49, 2026-12-23, schematic). The correction sink's 4 uA output is
+1e86e49, 2026-12-23, extracted array). The correction sink's 4 uA output is
 correction current and is not counted. The replica is counted as its period
 average, active 20 % of the period.
 
@@ -778,7 +780,7 @@ The error amplifier is a two-stage Miller OTA with a cap_cmim compensation
 capacitor, compensated for unity feedback because it sees three feedback
 factors every period. The table below gives its loop gain's phase margin in
 each, loaded by the correction sink, the replica and Cf's parasitics
-(integ_pm, CI run, schematic).
+(integ_pm, CI run, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -829,7 +831,7 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so the correction's noise is an estimate from .noise of the
 amplifier in hold with Cf, driving the correction sink in its second-phase
 state (correction_noise, signoff sim of commit 1e86e49, 2026-12-23,
-schematic). The current noise is weighted by the 200 us window of a phase.
+extracted array). The current noise is weighted by the 200 us window of a phase.
 The estimate leaves out the kT/C noise sampled at each step.
 
 .. list-table::

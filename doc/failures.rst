@@ -378,7 +378,7 @@ Fix
 
 Symptom
    erramp_dc printed vos_mv = -0.03 exactly at typical, and the same figure
-   with the correction sign reversed.
+   with the correction sign reversed (signoff sim of the model bench, both).
 
 Cause
    The offset was the difference of two values carried between plots as
@@ -407,8 +407,10 @@ Cause
 Fix
    Each integrator's capacitance is read from a 1 kHz test current with its
    switches open, 30.07 pF at typical and 27.07 pF at fast, alike for C1
-   and C2 without mismatch. The model's settled pair at fast went to 211 and
-   -168 mV, as the orbit gave.
+   and C2 without mismatch (signoff sim of the model bench). The model's
+   settled pair at fast went to 211 and -168 mV, as the orbit gave, and the
+   loop at fast met both rows in the signoff run of commit 6731533 (9.6 mV,
+   0.92 nA).
 
 24. Correction cascode over 3.6 V at fast
 -----------------------------------------

@@ -72,10 +72,10 @@ a noise estimate.
 | Supply current, excluding stimulation (uA) | 40 | 29.6 | 28.8 | 31.1 | extracted array | loop |
 | DAC INL / DNL, array alone, 10 seeds (LSB) | 0.5 | 0.097 / 0.175 | 0.103 / 0.185 | 0.089 / 0.160 | extracted array | dac_lin |
 | Full-scale error into 5 kOhm and Cw (%) | 2 | | 0.0022 | | extracted array | compliance |
-| Integrator phase margin, worst of three (deg) | 60 | 87.2 | 89.7 | 71.4 | schematic | integ_pm |
+| Integrator phase margin, worst of three (deg) | 60 | 87.2 | 89.7 | 71.4 | extracted array | integ_pm |
 | Largest device voltage, bridge and sink outputs (V) | 3.6 | 3.31 | 3.00 | 3.604 | extracted array | loop |
 | Level-shifter device voltage (V) | 3.6 | 3.34 | 3.04 | 3.638 | schematic | lshift |
-| Second-phase onset, device voltage (V) | 3.6 | 3.31 | 3.04 | 3.606 | schematic | bridge_onset |
+| Second-phase onset, device voltage (V) | 3.6 | 3.31 | 3.04 | 3.606 | extracted array | bridge_onset |
 | Sequencer bench failures / unknown outputs after reset (RTL and routed) | 0 | 0 / 0 and 0 | | | logic | seq_bench, seq_flow |
 | Sequencer setup / hold slack, slow and fast Liberty, 5 % derate (ns) | 0 | 15993.9 / 0.102 | | | logic | seq_flow |
 | Sequencer router violations | 0 | 0 | | | logic | seq_flow |
