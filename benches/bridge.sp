@@ -4,88 +4,83 @@
 * Supplies
 * ----------------------------------------------------------------------------
 VDDH   vddh       0  {vdd}
-VDDO   vddh_open  0  {vdd}
 VSS    vss        0  0
 
 * ----------------------------------------------------------------------------
-* Closed bridge, cathodic phase first
+* Closed bridges, one in each phase
 * ----------------------------------------------------------------------------
 * SINK sits 1.1 V under VDDH, which leaves the load its 1.01 V and each switch
-* its 0.05 V, so the slow corner puts it at 1.9 V.
-VSINK  sink  0  {vdd - 1.1}
-ILOAD  eb    ea 130u
-VHA    ha_n  0  {vdd}
-VHB    hb_n  0  0
-VLA    la    0  {vdd}
-VLB    lb    0  0
-XDUT   vddh vss ea eb sink ha_n hb_n la lb  botquil_bridge
+* its 0.05 V, so the slow corner puts it at 1.9 V. Both phases and the open
+* bridge share one operating point, so that no second solve starts from the
+* first one's state. 10 MOhm across each load keeps the terminals defined
+* while source stepping scales the load current through open switches, and
+* takes under 0.1 % of it.
+VSINKC sink_c  0  {vdd - 1.1}
+ILOADC eb_c    ea_c  130u
+RLOADC eb_c    ea_c  10meg
+VHAC   ha_c    0  {vdd}
+VHBC   hb_c    0  0
+VLAC   la_c    0  {vdd}
+VLBC   lb_c    0  0
+XCATH  vddh vss ea_c eb_c sink_c ha_c hb_c la_c lb_c  botquil_bridge
+
+VSINKA sink_a  0  {vdd - 1.1}
+ILOADA ea_a    eb_a  130u
+RLOADA ea_a    eb_a  10meg
+VHAA   ha_a    0  0
+VHBA   hb_a    0  {vdd}
+VLAA   la_a    0  0
+VLBA   lb_a    0  {vdd}
+XANOD  vddh vss ea_a eb_a sink_a ha_a hb_a la_a lb_a  botquil_bridge
 
 * ----------------------------------------------------------------------------
 * Open bridge
 * ----------------------------------------------------------------------------
 * Both terminals are held at 1.6 V and SINK at VSS, the widest low-side bias.
+* The leakage is the current that each terminal's source delivers, so every
+* path into the terminal counts (channels, junctions, wells).
 VEA    ea_open    0  1.6
 VEB    eb_open    0  1.6
 VSKO   sink_open  0  0
-XOPEN  vddh_open vss ea_open eb_open sink_open vddh_open vddh_open vss vss  botquil_bridge
+XOPEN  vddh vss ea_open eb_open sink_open vddh vddh vss vss  botquil_bridge
 
 * ----------------------------------------------------------------------------
-* Isolated p-well junction
+* Operating point
 * ----------------------------------------------------------------------------
-* The leaf's isolbox passes its current from VDDH into SINK, not through a
-* terminal, so a copy of it is measured here alone at the open bridge's bias.
-* The box is 14 um by 22 um over its ring (about 240 um2 of p-well inside,
-* 64 um of edge), which holds the two switches and their gate pull-downs.
-VPW    pwell  0  0
-XISO   pwell vddh_open vss isolbox l=14u w=22u
-
-.options reltol=1e-4
+* The diode nodes of the low-side drivers and the open high sides' wells are
+* held only by junctions at the cold corner, where Newton, gmin and source
+* stepping all fail from zero. The nodesets start them at their levels, and
+* Newton gets 1000 iterations from there.
+* ngspice falls back to a transient operating point when those fail, and
+* leaves the latch-like drivers wherever that stops, so the fallback is
+* switched off and a failed operating point ends the run with an error.
+.nodeset v(xcath.wa)={vdd} v(xcath.wb)={vdd} v(xcath.lan)=0.5 v(xcath.da)=0.4
++        v(xcath.lbn)={vdd} v(xcath.db)=0.3 v(xcath.gla)={vdd} v(xcath.glb)={vdd - 1.1}
++        v(ea_c)={vdd - 1.06} v(eb_c)={vdd - 0.035}
+.nodeset v(xanod.wa)={vdd} v(xanod.wb)={vdd} v(xanod.lbn)=0.5 v(xanod.db)=0.4
++        v(xanod.lan)={vdd} v(xanod.da)=0.3 v(xanod.glb)={vdd} v(xanod.gla)={vdd - 1.1}
++        v(eb_a)={vdd - 1.06} v(ea_a)={vdd - 0.035}
+.nodeset v(xopen.wa)={vdd} v(xopen.wb)={vdd} v(xopen.lan)={vdd} v(xopen.lbn)={vdd}
++        v(xopen.da)=0.3 v(xopen.db)=0.3
+.options reltol=1e-4 itl1=1000
 .csparam high_level={vdd}
 
 .control
+optran 1 1 1 0 1u 0
 op
-let hs_cathodic = high_level - v(eb)
-let ls_cathodic = v(ea) - v(sink)
-* Open terminal EA: its high side and well selector, and its low side
-let hs_leak     = abs(@n.xopen.xm1.nsg13_hv_pmos[ids]) + abs(@n.xopen.xm1.nsg13_hv_pmos[idb])
-+               + abs(@n.xopen.xm1.nsg13_hv_pmos[isb]) + abs(@n.xopen.xm6.nsg13_hv_pmos[ids])
-+               + abs(@n.xopen.xm6.nsg13_hv_pmos[idb]) + abs(@n.xopen.xm6.nsg13_hv_pmos[isb])
-let ls_leak     = abs(@n.xopen.xm3.nsg13_hv_nmos[ids]) + abs(@n.xopen.xm3.nsg13_hv_nmos[idb])
-+               + abs(@n.xopen.xm3.nsg13_hv_nmos[isb])
-let net_leak    = i(vea)
-let pwell_leak  = i(vpw)
-set hs_cathodic = $&hs_cathodic
-set ls_cathodic = $&ls_cathodic
-set hs_leak     = $&hs_leak
-set ls_leak     = $&ls_leak
-set net_leak    = $&net_leak
-set pwell_leak  = $&pwell_leak
-
-* Anodic phase
-alter ILOAD dc=-130u
-alter VHA dc=0
-alter VHB dc=$&high_level
-alter VLA dc=0
-alter VLB dc=$&high_level
-op
-let hs_anodic = high_level - v(ea)
-let ls_anodic = v(eb) - v(sink)
-
-let hs_drop_mv  = 1e3 * max($hs_cathodic, hs_anodic)
-let ls_drop_mv  = 1e3 * max($ls_cathodic, ls_anodic)
-let leak_hs_na  = 1e9 * $hs_leak
-let leak_ls_na  = 1e9 * $ls_leak
-let leak_net_na = 1e9 * $net_leak
-let leak_off_na = 1e9 * (abs($hs_leak) + abs($ls_leak))
-let pwell_leak_na = 1e9 * $pwell_leak
+let hs_drop_mv  = 1e3 * max(high_level - v(eb_c), high_level - v(ea_a))
+let ls_drop_mv  = 1e3 * max(v(ea_c) - v(sink_c), v(eb_a) - v(sink_a))
+let leak_ea_na  = 1e9 * i(vea)
+let leak_eb_na  = 1e9 * i(veb)
+let leak_off_na = max(abs(leak_ea_na), abs(leak_eb_na))
+let sink_open_na = 1e9 * i(vsko)
 
 echo "hs_drop_mv = $&hs_drop_mv"
 echo "ls_drop_mv = $&ls_drop_mv"
 echo "leak_off_na = $&leak_off_na"
-echo "leak_hs_na = $&leak_hs_na"
-echo "leak_ls_na = $&leak_ls_na"
-echo "leak_net_na = $&leak_net_na"
-echo "pwell_leak_na = $&pwell_leak_na"
+echo "leak_ea_na = $&leak_ea_na"
+echo "leak_eb_na = $&leak_eb_na"
+echo "sink_open_na = $&sink_open_na"
 .endc
 
 .end
