@@ -1,5 +1,6 @@
 * compliance: full-scale current into the electrode against a short
 
+
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
@@ -10,8 +11,9 @@ RIREF  vddh iref  100meg
 * ----------------------------------------------------------------------------
 * Bias, shared by both channels
 * ----------------------------------------------------------------------------
+* IBAMP is loaded by the error amplifier itself, held as a follower
 XBIAS  vddh 0 iref vb vcas vmid vrst ibamp ibcor botquil_bias
-VAMP   ibamp 0  1.0
+XAMP   vddh 0 vmid amp_out amp_out ibamp botquil_erramp
 
 * ----------------------------------------------------------------------------
 * Controls: cathodic phase at code 63 with the first-phase correction
@@ -26,6 +28,19 @@ VOFFH  offh 0 {vdd}
 VOFFL  offl 0 0
 
 * ----------------------------------------------------------------------------
+* Electrode pads
+* ----------------------------------------------------------------------------
+* Each terminal passes the kit's analog pad, core on padres, with 10 pF of
+* bond pad and lead on the electrode's side. The pads' resistors have their
+* bodies on sub!, which the pad library leaves local.
+.global sub!
+VSUB   sub! 0  0
+XPAL   0 0 0 vddh eal_pad eal sg13g2_IOPadAnalog
+XPBL   0 0 0 vddh ebl_pad ebl sg13g2_IOPadAnalog
+XPAS   0 0 0 vddh eas_pad eas sg13g2_IOPadAnalog
+XPBS   0 0 0 vddh ebs_pad ebs sg13g2_IOPadAnalog
+
+* ----------------------------------------------------------------------------
 * Channel into 5 kOhm and the electrode
 * ----------------------------------------------------------------------------
 * Cw starts 0.1 V against the phase, the DC drift of the headroom budget.
@@ -33,11 +48,13 @@ XAL    0 vb vb bl0 bl1 bl2 bl3 bl4 bl5 botquil_dac_array
 XCL    vddh 0 bl0 bl1 bl2 bl3 bl4 bl5 sinkl vcas on on on on on on botquil_dac_cas
 XKL    vddh 0 sinkl vmid vmid ibcor vcas on offl botquil_csink
 XBL    vddh 0 eal ebl sinkl offh hin lo offl botquil_bridge
-VML    ebl ebl_t 0
+CPAL   eal_pad 0 10p
+CPBL   ebl_pad 0 10p
+VML    ebl_pad ebl_t 0
 RSL    ebl_t el 5k
-CWL    el eal 100n
-RWL    el eal 1meg
-.ic v(el)=-0.1 v(eal)=0
+CWL    el eal_pad 100n
+RWL    el eal_pad 1meg
+.ic v(el)=-0.1 v(eal_pad)=0
 
 * ----------------------------------------------------------------------------
 * Channel into a short
@@ -47,12 +64,15 @@ XAS    0 vb 0 bs0 bs1 bs2 bs3 bs4 bs5 botquil_dac_array
 XCS    vddh 0 bs0 bs1 bs2 bs3 bs4 bs5 sinks vcas on on on on on on botquil_dac_cas
 XKS    vddh 0 sinks vmid vmid ibcor vcas on offl botquil_csink
 XBS    vddh 0 eas ebs sinks offh hin lo offl botquil_bridge
-VMS    ebs eas 0
+VMS    ebs_pad eas_pad 0
 
-.options method=gear reltol=1e-4 rshunt=1e13
+* A failed operating point ends the run, instead of ngspice's fallback to a
+* transient one.
+.options method=gear reltol=1e-4
 .tran 0.2u 220u
 .control
 set num_threads=1
+optran 1 1 1 0 1u 0
 run
 meas tran i_load find i(VML) at=219u
 meas tran i_sc   find i(VMS) at=219u

@@ -11,7 +11,7 @@ RIREF  vddh iref  100meg
 * Array, cascodes and bias
 * ----------------------------------------------------------------------------
 XBIAS  vddh 0 iref vb vcas vmid vrst ibamp ibcor botquil_bias
-VAMP   ibamp 0  1.0
+XAMP   vddh 0 vmid amp_out amp_out ibamp botquil_erramp      ; IBAMP's own load, as a follower
 XARRAY 0 vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
 XCAS   vddh 0 b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
 VSINK  sink 0  1.5
@@ -27,6 +27,7 @@ VON4   on4 0  0
 VON5   on5 0  0
 
 .control
+optran 1 1 1 0 1u 0
 set num_threads=1
 op
 set vdd_s = $&v(vddh)

@@ -56,18 +56,31 @@ XDUT   vddh vddl 0 iref ea eb dac_on0 dac_on1 dac_on2 dac_on3 dac_on4 dac_on5
 +      corr_fix corr_var hi_a hi_b lo_a lo_b rep_1 rep_2 int_rst sc_sample sc_step
 +      cf_float cf_swap hold_clr botquil
 
-VMEB   eb     eb_tissue  0
-RS     eb_tissue  e_mid  5k
-CW     e_mid  ea  100n
-RW     e_mid  ea  1meg
+* Each terminal passes the kit's analog pad, core on padres. The pads'
+* resistors have their bodies on sub!, which the pad library leaves local.
+.global sub!
+VSUB   sub!   0  0
+XPADA  0 vddl 0 vddh ea_pad ea sg13g2_IOPadAnalog
+XPADB  0 vddl 0 vddh eb_pad eb sg13g2_IOPadAnalog
 
-* The Cs plates float between steps, so the operating point needs a shunt.
+* 10 pF of bond pad and lead on each terminal
+CPA    ea_pad 0  10p
+CPB    eb_pad 0  10p
+
+VMEB   eb_pad eb_tissue  0
+RS     eb_tissue  e_mid  5k
+CW     e_mid  ea_pad  100n
+RW     e_mid  ea_pad  1meg
+
 * With the default reltol and trtol the time step runs at its 2 us limit into
-* the sense edge, and Newton then fails at any step after it.
-.options method=gear rshunt=1e13 gmin=1e-15 reltol=1e-4 trtol=1
+* the sense edge, and Newton then fails at any step after it. A failed
+* operating point ends the run, instead of ngspice's fallback to a transient
+* one.
+.options method=gear gmin=1e-15 reltol=1e-4 trtol=1
 .csparam high_level={vdd}
 
 .control
+optran 1 1 1 0 1u 0
 save v(ea) v(eb) v(vddl) v(xdut.off) i(vmeb)
 tran 0.1u 1160u 0 2u
 let iabs = abs(i(vmeb))

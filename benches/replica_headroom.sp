@@ -11,7 +11,7 @@ RIREF  vddh iref  100meg
 * Bias, replica and integrators
 * ----------------------------------------------------------------------------
 XBIAS  vddh 0 iref vb vcas vmid vrst ibamp ibcor botquil_bias
-VAMP   ibamp 0  1.0
+XAMP   vddh 0 vmid amp_out amp_out ibamp botquil_erramp      ; IBAMP's own load, as a follower
 XARRAY 0 vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
 XCAS   vddh 0 b0 b1 b2 b3 b4 b5 sinkd vcas on on on on on on botquil_dac_cas
 VSD    sinkd 0  2.0
@@ -39,6 +39,7 @@ VR2    rep2 0  0
 .tran 0.2u 224u
 
 .control
+optran 1 1 1 0 1u 0
 set num_threads=1
 run
 meas tran i_start find i(vmrep) at=25u

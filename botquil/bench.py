@@ -11,11 +11,13 @@ from . import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 
 # 15 digits, so that two steps a few femtoseconds apart near an edge keep
-# distinct times in the data file
+# distinct times in the data file. A failed operating point must end the run,
+# so ngspice's fallback to a transient operating point is switched off.
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
 set numdgt=15
+optran 1 1 1 0 1u 0
 """ + "".join(f"osdi {path}\n" for path in sorted(
     Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi")))
 

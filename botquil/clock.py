@@ -34,10 +34,19 @@ def rising_edges(first_edge, cycles, skew, periods):
     return edges
 
 
-def pwl(edges, high):
-    """PWL points of the clock: high for the first half of each cycle."""
-    points = [(0.0, 0.0)]
+def events(edges):
+    """Clock events as (time, level) pairs: high for the first half of each cycle.
+
+    Each change sits in the middle of the 5 ns edge that an analog clock
+    would have, so the sequencer sees it where a threshold at half the
+    supply would."""
+    changes = [(0.0, 0)]
     for start, stop in zip(edges, edges[1:]):
         fall = start + (stop - start) / 2
-        points += [(start, 0.0), (start + EDGE, high), (fall, high), (fall + EDGE, 0.0)]
-    return points
+        changes += [(start + EDGE / 2, 1), (fall + EDGE / 2, 0)]
+    return changes
+
+
+def event_file(edges):
+    """The events as a d_source stimulus: one time and one state a line."""
+    return "".join(f"{time:.12e} {level}s\n" for time, level in events(edges))

@@ -8,7 +8,7 @@ whole channel from the model's settled state, and measures four periods.
 Works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as a signoff
 command bench, or in any folder given the same variables.
 
-    python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--rs 10] [--pad-pf 10] [--blocks-only]
+    python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--step] [--rs 10] [--pad-pf 10] [--blocks-only]
 """
 import argparse
 import os
@@ -28,11 +28,21 @@ FIRST_EDGE = 20e-6
 HANDOVER_FLOOR = 20e-3
 MAX_STEP = 2e-6
 RS = 5e3
+STEP_FROM, STEP_TO, STEP_PERIOD = 10, 63, 2
+TERMINAL_START = 1.2
+
+# Bond pad and lead on each terminal, pF. Without them the terminal holds only
+# junction capacitance, and the time step collapses where a phase ends.
+PAD_PF = 10.0
+
+# Clock edges between the reset's release and the first period, which the
+# sequencer's reset synchronizer takes
+SYNC_EDGES = []
 
 BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_dac", "r_cor", "c1", "c2", "v_int", "v_reset",
                  "scint_a", "scint_e_mv", "scint_rho", "a0_db", "vos_mv", "loop_gain"]
-COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(ea)", "v(eb)",
-           "v(xdut.v1)", "v(xdut.v2)"]
+COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(ea_pad)", "v(eb_pad)",
+           "v(xdut.v1)", "v(xdut.v2)", "i(vpdda)", "i(vpddb)", "i(vpssa)", "i(vpssb)"]
 
 
 def _node(name):
@@ -77,16 +87,37 @@ def stage_cosim(setting):
     (setting.folder / "seq_drive.spice").write_text(drive.replace("$ROOT/build/cosim/botquil_seq.vvp", "botquil_seq.vvp"))
 
 
-def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=0.0):
-    """The whole channel with its sequencer, clock, electrode and start state."""
+def code_sources(setting, code, step_code=None, step_at=None):
+    """CODE[5:0] from one source a bit, stepped at step_at when a step is asked."""
+    high = setting.vddl
+    lines = []
+    for bit in range(6):
+        before = high if code >> bit & 1 else 0.0
+        if step_code is None:
+            lines.append(f"VCODE{bit} code{bit} 0 {before:.4g}")
+            continue
+        after = high if step_code >> bit & 1 else 0.0
+        lines.append(f"VCODE{bit} code{bit} 0 pwl(0 {before:.4g} {step_at:.9g} {before:.4g} "
+                     f"{step_at + clock.EDGE:.9g} {after:.4g})")
+    return lines
+
+
+def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_PF, code=63, step=None):
+    """The whole channel with its sequencer, clock, pads, electrode and start state.
+
+    step is (code, time) for a code change inside the run."""
     stop = edges[PERIODS * clock.PERIOD_CYCLES] + 5e-6
     vmid, reset = figures["vmid"], figures["v_reset"]
-    points = " ".join(f"{t:.9g} {v:.4g}" for t, v in clock.pwl(edges, setting.vddl))
+    (setting.folder / "clock.txt").write_text(clock.event_file(SYNC_EDGES + edges))
+    breakpoints = "0 0 " + " ".join(f"{time:.12e} 0" for time, _ in clock.events(SYNC_EDGES + edges)[1:])
     vddl = "{vddl}"
+    pdk = os.environ["PDK_ROOT"]
+    step_code, step_at = step if step else (None, None)
     lines = [
         f".include {ROOT / 'spice/botquil.spice'}",
         ".include seq_drive.spice",
-        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi",
         "",
         "* supplies and reference",
         "VDDH   vddh 0  {vdd}",
@@ -94,28 +125,48 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=0.0)
         "IREF   vddh iref  2u",
         "RIREF  vddh iref  100meg",
         "",
-        "* sequencer and clock",
-        f"VCLK   clk_src 0 pwl({points})",
-        "RCLK   clk_src clk 1k",
-        f"VRSTN  rstn_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + clock.EDGE:.6g} {vddl})",
-        "RRSTN  rstn_src rst_n 1k",
-        f"VCODE  code 0 {vddl}",
-        f"VSTIM  stim_en 0 {vddl}",
-        f"VLOOP  loop_en 0 {vddl if loop_enable else 0}",
-        "XSEQ   vddl 0 clk rst_n code code code code code code stim_en loop_en",
-        "+ on0 on1 on2 on3 on4 on5 fix var hi_a hi_b lo_a lo_b rep_1 rep_2",
-        "+ int_rst sample step float swap clr botquil_seq_drive",
-        "",
-        "* channel",
+        "* The channel comes first, because mismatch is drawn in netlist order and",
+        "* the model's block benches hold it first too, so that one seed is one chip.",
         "XDUT   vddh vddl 0 iref ea eb on0 on1 on2 on3 on4 on5 fix var hi_a hi_b",
         "+ lo_a lo_b rep_1 rep_2 int_rst sample step float swap clr botquil",
         "",
+        "* Electrode pads. The core reaches each pad's padres, behind the secondary",
+        "* protection, and the electrode lead the pad itself. Each pad's rails pass",
+        "* an ammeter, so the charge that leaves a terminal through its clamps and",
+        "* diodes is measured. The pad's resistors have their bodies on sub!, which",
+        "* the pad library does not make global.",
+        ".global sub!",
+        "VSUB   sub! 0  0",
+        "XPADA  0 vddl pad_ss_a pad_dd_a ea_pad ea sg13g2_IOPadAnalog",
+        "XPADB  0 vddl pad_ss_b pad_dd_b eb_pad eb sg13g2_IOPadAnalog",
+        "VPDDA  vddh pad_dd_a  0",
+        "VPDDB  vddh pad_dd_b  0",
+        "VPSSA  pad_ss_a 0  0",
+        "VPSSB  pad_ss_b 0  0",
+        "",
+        "* sequencer and clock",
+        "* A flat source with a corner at each clock event makes ngspice land a",
+        "* time point on every event, so that no rejected step sends the",
+        "* co-simulated sequencer back in time.",
+        f"VBRK   brk 0 pwl({breakpoints})",
+        "RBRK   brk 0 1k",
+        "ACLK   [clk] clock_events",
+        ".model clock_events d_source(input_file=\"clock.txt\")",
+        f"VRSTN  rstn_src 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + clock.EDGE:.6g} {vddl})",
+        "RRSTN  rstn_src rst_n 1k",
+        *code_sources(setting, code, step_code, step_at),
+        f"VSTIM  stim_en 0 {vddl}",
+        f"VLOOP  loop_en 0 {vddl if loop_enable else 0}",
+        "XSEQ   vddl 0 clk rst_n code0 code1 code2 code3 code4 code5 stim_en loop_en",
+        "+ on0 on1 on2 on3 on4 on5 fix var hi_a hi_b lo_a lo_b rep_1 rep_2",
+        "+ int_rst sample step float swap clr botquil_seq_drive",
+        "",
         "* electrode, Rs in series with Cw parallel to Rw",
-        "VMEB   eb eb_tissue 0",
+        "VMEB   eb_pad eb_tissue 0",
         f"RS     eb_tissue e_mid {rs:.6g}",
-        "CW     e_mid ea 100n",
-        "RW     e_mid ea 1meg",
-        *([f"CPA    ea 0 {pad_pf:.6g}p", f"CPB    eb 0 {pad_pf:.6g}p"] if pad_pf > 0 else []),
+        "CW     e_mid ea_pad 100n",
+        "RW     e_mid ea_pad 1meg",
+        *([f"CPA    ea_pad 0 {pad_pf:.6g}p", f"CPB    eb_pad 0 {pad_pf:.6g}p"] if pad_pf > 0 else []),
         "",
         "* start state: the held correction of a cathodic-first period, Cs",
         "* discharged and the integrators at their reset level, as every period",
@@ -124,15 +175,21 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=0.0)
         f".ic v(xdut.xscint.plata)={vmid:.6f} v(xdut.xscint.platb)={vmid:.6f}",
         f".ic v(xdut.v1)={reset:.6f} v(xdut.v2)={reset:.6f}",
         "",
-        "* The Cs plates float between steps, so the operating point needs a shunt.\n"
-        "* A reltol of 1e-4 stops source stepping from finding the operating point.\n"
-        "* The idle cycles carry only clock edges, so the largest step is 2 us.",
-        ".options method=gear rshunt=1e13 gmin=1e-15 klu",
+        "* The open bridge and the pads' diodes alone hold the electrode's common",
+        "* level, and Newton finds no operating point from zero with the pads in.",
+        "* The terminals start at 1.2 V, where the open bridge's leakage holds them",
+        "* without pads, and float from there.",
+        f".ic v(ea)={TERMINAL_START} v(eb)={TERMINAL_START} v(ea_pad)={TERMINAL_START} v(eb_pad)={TERMINAL_START}",
+        "",
+        "* The idle cycles carry no analog edge, so the largest step is 2 us.",
+        ".options method=gear gmin=1e-15 klu",
         f".tran 0.1u {stop:.9g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
+        "optran 1 1 1 0 1u 0",
         "save " + " ".join(COLUMNS + STRESS_COLUMNS),
         "run",
+        "rusage totiter accept",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata channel.txt " + " ".join(COLUMNS + STRESS_COLUMNS),
@@ -146,10 +203,30 @@ def sample(data, name, at):
     return float(np.interp(at, data["time"], data[name]))
 
 
+def pad_charges(data, starts):
+    """Charge that leaves each terminal through its pad's rails over the last pair, C.
+
+    A pad's current into iovss, less its current out of VDDH into iovdd, is
+    what its clamps and diodes take from the terminal; leakage from rail to
+    rail cancels in it."""
+    charges = {}
+    for side in ("a", "b"):
+        current = data[f"i(vpss{side})"] - data[f"i(vpdd{side})"]
+        charges[side] = residual.charge_between(data["time"], current, starts[-3], starts[-1])
+    return charges
+
+
+def pad_figures(data, starts):
+    charges = pad_charges(data, starts)
+    return {"pad_a_pc": charges["a"] * 1e12, "pad_b_pc": charges["b"] * 1e12,
+            "pad_charge_pc": (abs(charges["a"]) + abs(charges["b"])) * 1e12}
+
+
 def measure(data, edges, prediction, start):
     """Figures of the channel run against the model's run from the same start."""
     starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
     figures = residual.loop_figures(data["time"], data["i(vmeb)"], starts)
+    figures |= pad_figures(data, starts)
     first, second = prediction["pair"]
     predicted = prediction["states"]
     state = [sample(data, "v(xdut.vctrl)", t - 1e-6) - sample(data, "v(xdut.vmid)", t - 1e-6) for t in starts[1:]]
@@ -198,13 +275,43 @@ def predict(loop_model, skew, offset, loop_enable):
             "states": [record.state for record in run[1:PERIODS]]}
 
 
+def predict_step(loop_model, skew):
+    """The model from its settled state at the step's first code, stepped at period 2."""
+    records = loop_model.run("step_settled", periods=model.SETTLE_PERIODS, skew=skew, code=STEP_FROM)
+    first, _ = model.settled_pair(records)
+    run = loop_model.run("step_from_start", periods=PERIODS, skew=skew, code=STEP_FROM, step_period=STEP_PERIOD,
+                         step_code=STEP_TO, start_mv=f"{first * 1e3:.9f}")
+    pairs = model.pair_residuals(run)
+    return {"start": first, "pairs": [pairs[k] for k in sorted(pairs)],
+            "states": [record.state for record in run[1:PERIODS]]}
+
+
+def measure_step(data, edges, prediction):
+    """Each pair of the stepped channel run against the model's pair."""
+    starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
+    pairs = residual.pair_residuals(data["time"], data["i(vmeb)"], starts)
+    if len(pairs) != len(prediction["pairs"]):
+        raise ValueError(f"{len(pairs)} pairs on transistors, {len(prediction['pairs'])} in the model")
+    figures = {}
+    for number, (channel, predicted) in enumerate(zip(pairs, prediction["pairs"]), start=1):
+        figures[f"step_pair{number}_na"] = channel * 1e9
+        figures[f"step_model_pair{number}_na"] = predicted * 1e9
+    figures["step_agreement_na"] = max(abs(c - p) for c, p in zip(pairs, prediction["pairs"])) * 1e9
+    state = sample(data, "v(xdut.vctrl)", starts[1] - 1e-6) - sample(data, "v(xdut.vmid)", starts[1] - 1e-6)
+    figures["handover_mv"] = abs(state - prediction["states"][0]) * 1e3
+    figures["step_start_mv"] = prediction["start"] * 1e3
+    return figures | pad_figures(data, starts)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--open-loop", action="store_true", help="LOOP_EN low, correction held at 4 uA")
     parser.add_argument("--offset-mv", type=float, default=0.0, help="start this far from the settled state")
     parser.add_argument("--rs", type=float, default=RS, help="electrode series resistance, Ohm")
-    parser.add_argument("--pad-pf", type=float, default=0.0, help="pad and lead capacitance on each terminal, pF")
+    parser.add_argument("--pad-pf", type=float, default=PAD_PF, help="pad and lead capacitance on each terminal, pF")
     parser.add_argument("--blocks-only", action="store_true", help="block benches and loop gain, no channel run")
+    parser.add_argument("--step", action="store_true",
+                        help=f"start settled at code {STEP_FROM}, code {STEP_TO} from period {STEP_PERIOD}")
     options = parser.parse_args()
     try:
         setting = bench.Setting()
@@ -213,11 +320,19 @@ def main():
             for name in BLOCK_FIGURES:
                 print(f"{name} = {figures[name]:.6g}")
             return 0
-        prediction = predict(loop_model, setting.skew, options.offset_mv * 1e-3, not options.open_loop)
-        start = prediction.get("start", 0.0)
         edges = clock.rising_edges(FIRST_EDGE, PERIODS * clock.PERIOD_CYCLES, setting.skew, PERIODS)
+        if options.step:
+            prediction = predict_step(loop_model, setting.skew)
+            # CODE is latched at a period's start, so it changes in the idle
+            # half of the period before
+            step = (STEP_TO, edges[(STEP_PERIOD - 2) * clock.PERIOD_CYCLES + clock.PERIOD_CYCLES // 2])
+            code = STEP_FROM
+        else:
+            prediction = predict(loop_model, setting.skew, options.offset_mv * 1e-3, not options.open_loop)
+            step, code = None, 63
+        start = prediction.get("start", 0.0)
         body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs,
-                                  options.pad_pf)
+                                  options.pad_pf, code, step)
         stage_cosim(setting)
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
@@ -225,7 +340,12 @@ def main():
         data = ngspice.table(setting.folder / "channel.txt", COLUMNS + STRESS_COLUMNS, stop)
         if options.open_loop:
             starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
-            result = residual.loop_figures(data["time"], data["i(vmeb)"], starts)
+            result = residual.loop_figures(data["time"], data["i(vmeb)"], starts) | pad_figures(data, starts)
+            result["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
+        elif options.step:
+            result = measure_step(data, edges, prediction)
+            result["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
+            print(f"largest device voltage across {worst}")
         else:
             result = measure(data, edges, prediction, start)
         result["channel_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
@@ -236,7 +356,12 @@ def main():
         print(f"open_residual_na = {result['residual_na']:.4f}")
         print(f"open_residual_signed_na = {result['residual_signed_na']:.4f}")
         print(f"open_model_na = {prediction['residual'] * 1e9:.4f}")
-        print(f"channel_cpu_s = {result['channel_cpu_s']:.1f}")
+        for name in ("pad_charge_pc", "pad_a_pc", "pad_b_pc", "device_max_v", "channel_cpu_s"):
+            print(f"{name} = {result[name]:.6g}")
+        return 0
+    if options.step:
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}")
         return 0
     for name, value in {**{k: figures[k] for k in BLOCK_FIGURES}, **result}.items():
         print(f"{name} = {value:.6g}")

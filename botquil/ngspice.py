@@ -9,7 +9,7 @@ import numpy as np
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                   r"no such command|unable to open|undefined parameter|failed!", re.I)
+                   r"no such command|unable to open|undefined parameter|failed!|transient op started", re.I)
 END_MARK = "botquil_run_complete"
 
 

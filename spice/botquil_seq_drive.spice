@@ -12,10 +12,12 @@
 * the unknown state reaches Icarus as two rising edges (0 to x, x to 1).
 .model botquil_seq_in adc_bridge in_low={vddl/2} in_high={vddl/2}
 
-* 10 fF on every input gives the node a state, so a time step that jumps over
-* an input edge fails the truncation-error test and is cut. Without it ngspice
-* can drop a PULSE corner and see the edge up to a tenth of tmax late.
-CIN_CLK      CLK      VSS  10f
+* CLK is an event node, driven by the bench's digital clock source. It reaches
+* no analog block, and the 800 edges of an analog clock took more than half
+* of the whole channel's time steps without moving an analog node.
+* 10 fF on every other input gives the node a state, so a time step that jumps
+* over an input edge fails the truncation-error test and is cut. Without it
+* ngspice can drop a PULSE corner and see the edge up to a tenth of tmax late.
 CIN_RST_N    RST_N    VSS  10f
 CIN_CODE0    CODE0    VSS  10f
 CIN_CODE1    CODE1    VSS  10f
@@ -26,7 +28,6 @@ CIN_CODE5    CODE5    VSS  10f
 CIN_STIM_EN  STIM_EN  VSS  10f
 CIN_LOOP_EN  LOOP_EN  VSS  10f
 
-AIN_CLK      [%vd(CLK VSS)]      [clk_bit]      botquil_seq_in
 AIN_RST_N    [%vd(RST_N VSS)]    [rst_n_bit]    botquil_seq_in
 AIN_CODE0    [%vd(CODE0 VSS)]    [code0_bit]    botquil_seq_in
 AIN_CODE1    [%vd(CODE1 VSS)]    [code1_bit]    botquil_seq_in
@@ -46,7 +47,7 @@ AIN_LOOP_EN  [%vd(LOOP_EN VSS)]  [loop_en_bit]  botquil_seq_in
 .model botquil_seq_cosim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/botquil_seq.vvp"]
 
-ASEQ [clk_bit rst_n_bit code0_bit code1_bit code2_bit
+ASEQ [CLK rst_n_bit code0_bit code1_bit code2_bit
 + code3_bit code4_bit code5_bit stim_en_bit loop_en_bit]
 + [dac_on0_bit dac_on1_bit dac_on2_bit dac_on3_bit dac_on4_bit dac_on5_bit corr_fix_bit
 + corr_var_bit hi_a_bit hi_b_bit lo_a_bit lo_b_bit rep_1_bit rep_2_bit

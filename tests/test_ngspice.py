@@ -40,6 +40,13 @@ def test_simulator_error_fails():
         figures(text, [])
 
 
+def test_transient_operating_point_fails():
+    text = ("Warning: source stepping failed\nNote: Transient op started\n"
+            "Note: Transient op finished successfully\ng = 1.0\n" + END_MARK + "\n")
+    with pytest.raises(SimulationError, match="Transient op"):
+        figures(text, ["g"])
+
+
 def write(tmp_path, lines):
     path = tmp_path / "channel.txt"
     path.write_text("\n".join(lines) + "\n")
