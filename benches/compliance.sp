@@ -30,9 +30,8 @@ VOFFL  offl 0 0
 * ----------------------------------------------------------------------------
 * Electrode pads
 * ----------------------------------------------------------------------------
-* Each terminal passes the kit's analog pad, core on padres, with 10 pF of
-* bond pad and lead on the electrode's side. The pads' resistors have their
-* bodies on sub!, which the pad library leaves local.
+* Each terminal passes the kit's analog pad, core on padres. The pads'
+* resistors have their bodies on sub!, which the pad library leaves local.
 .global sub!
 VSUB   sub! 0  0
 XPAL   0 0 0 vddh eal_pad eal sg13g2_IOPadAnalog
@@ -44,17 +43,18 @@ XPBS   0 0 0 vddh ebs_pad ebs sg13g2_IOPadAnalog
 * Channel into 5 kOhm and the electrode
 * ----------------------------------------------------------------------------
 * Cw starts 0.1 V against the phase, the DC drift of the headroom budget.
+* The open electrode starts at 1.2 V, where the open bridge's leakage holds
+* it, because a terminal yanked from VSS into the pad's diodes as the low side
+* closes stops the fast corner's time step.
 XAL    0 vb vb bl0 bl1 bl2 bl3 bl4 bl5 botquil_dac_array
 XCL    vddh 0 bl0 bl1 bl2 bl3 bl4 bl5 sinkl vcas on on on on on on botquil_dac_cas
 XKL    vddh 0 sinkl vmid vmid ibcor vcas on offl botquil_csink
 XBL    vddh 0 eal ebl sinkl offh hin lo offl botquil_bridge
-CPAL   eal_pad 0 10p
-CPBL   ebl_pad 0 10p
 VML    ebl_pad ebl_t 0
 RSL    ebl_t el 5k
 CWL    el eal_pad 100n
 RWL    el eal_pad 1meg
-.ic v(el)=-0.1 v(eal_pad)=0
+.ic v(el)=1.1 v(eal_pad)=1.2
 
 * ----------------------------------------------------------------------------
 * Channel into a short
@@ -65,6 +65,10 @@ XCS    vddh 0 bs0 bs1 bs2 bs3 bs4 bs5 sinks vcas on on on on on on botquil_dac_c
 XKS    vddh 0 sinks vmid vmid ibcor vcas on offl botquil_csink
 XBS    vddh 0 eas ebs sinks offh hin lo offl botquil_bridge
 VMS    ebs_pad eas_pad 0
+
+* The shorted terminals float until their low side closes, and start at
+* 1.2 V too.
+.ic v(eas_pad)=1.2 v(ebs_pad)=1.2
 
 * A failed operating point ends the run, instead of ngspice's fallback to a
 * transient one.
