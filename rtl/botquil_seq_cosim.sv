@@ -21,7 +21,7 @@ module botquil_seq_cosim (
       .LOOP_EN       (inputs[9]),
       .LEAD          (1'b0),
       .WIDTH         (8'd10),
-      .GAP           (8'd2),
+      .GAP           (8'd3),
       .RESET_CYCLES  (8'd1),
       .CORR_DELAY    (8'd2),
       .PERIOD        (8'd100),
