@@ -100,12 +100,14 @@ module seq_reset_tb;
     LOOP_EN      = 1'b1;
     LEAD         = 1'b0;
     WIDTH        = 8'd10;
-    GAP          = 8'd2;
+    GAP          = 8'd3;
     RESET_CYCLES = 8'd1;
     CORR_DELAY   = 8'd2;
     PERIOD       = 8'd100;
 
-    // first release, then two periods and into the sink window of the third
+    // First release, then two periods and into the sink window of the third.
+    // The synchronizer holds the logic for two more edges, so the third edge
+    // after a release starts cycle 0.
     wait_cycles(2);
     RST_N = 1'b1;
     wait_cycles(206);
@@ -113,6 +115,13 @@ module seq_reset_tb;
 
     // second release, in the middle of the period
     wait_cycles(40);
+    RST_N = 1'b1;
+    wait_cycles(133);
+
+    // 2 us of reset between two edges, in cycle 30 of the second pulse, with
+    // CF_FLOAT high and CF_SWAP high from the first
+    RST_N = 1'b0;
+    #2us;
     RST_N = 1'b1;
     wait_cycles(300);
 

@@ -16,9 +16,14 @@ module seq_tb;
   localparam real LIMIT_NA      = 100.0;      // residual limit
   localparam int  RECORD        = 1024;       // delivered pulses kept after a reset
   localparam int  START_WAIT    = 260;        // cycles, longer than any period
+  localparam int  RESET_LATENCY = 2;          // edges after RST_N rises that still find the logic in reset
+  localparam real RESET_AT      = 3_700.0;    // ns after a rising edge, in the high half
+  localparam real RELEASE_AT    = 5_300.0;    // ns after a rising edge, in the high half
+  localparam real SHORT_RESET   = 2_000.0;    // ns, a reset that sees no clock edge
+  localparam int  RANDOM_CYCLES = 6_000;      // cycles of random input changes
 
   localparam int  DEFAULT_WIDTH        = 10;
-  localparam int  DEFAULT_GAP          = 2;
+  localparam int  DEFAULT_GAP          = 3;
   localparam int  DEFAULT_RESET_CYCLES = 1;
   localparam int  DEFAULT_CORR_DELAY   = 2;
   localparam int  DEFAULT_PERIOD       = 100;
@@ -140,10 +145,11 @@ module seq_tb;
     fail_at(check, detail, $realtime);
   endtask
 
-  // CF_FLOAT ends in cycle RESET_CYCLES + 2 WIDTH + GAP + CORR_DELAY + 5,
-  // which must fall inside the period. WIDTH is at most 10.
+  // CF_FLOAT falls on the edge that starts cycle RESET_CYCLES + 2 WIDTH + GAP
+  // + CORR_DELAY + 7, which must come before the edge that ends the period.
+  // WIDTH is at most 10.
   function automatic bit valid(input int w, input int g, input int r, input int d, input int p);
-    return (w >= 1) && (w <= 10) && (g >= 2) && (r >= 1) && (d >= 2) && (p >= r + 2 * w + g + d + 6);
+    return (w >= 1) && (w <= 10) && (g >= 3) && (r >= 1) && (d >= 2) && (p >= r + 2 * w + g + d + 8);
   endfunction
 
   function automatic string lead_name(input bit cathodic);
@@ -186,27 +192,45 @@ module seq_tb;
   // --------------------------------------------------------------------------
   // The settings, CODE and STIM_EN are taken at the rising edge of INT_RST,
   // the edge that starts cycle 0. LEAD is taken at the first such edge after
-  // reset only.
+  // reset only. HOLD_CLR is set by reset and moves only on the edge that
+  // starts cycle RESET_CYCLES + 1: it follows a low LOOP_EN there, and is
+  // released there when LOOP_EN is high in a period that delivers a pulse.
   int  held_width, held_gap, held_reset, held_delay, held_period, held_code;
-  bit  held_loop;
   bit  expect_pulse, start_stim, start_valid;
   bit  lead_taken, lead_held;
   bit  have_last, last_cathodic;
+  bit  hold_expected;
+
+  // --------------------------------------------------------------------------
+  // Reset record
+  // --------------------------------------------------------------------------
+  // release_edges counts rising edges since RST_N rose. The correction is
+  // held at cleared_v, the model's state with Cf shorted, while HOLD_CLR is
+  // high, and a pulse that finds Cf shorted at its start must carry exactly
+  // that correction.
+  int  release_edges = 0;
+  bit  started;
+  bit  restart_pulse;
+  real cleared_v     = 0.0;
+  int  resets        = 0;
+  int  restarts      = 0;
 
   // --------------------------------------------------------------------------
   // Period record
   // --------------------------------------------------------------------------
   bit  period_open = 1'b0;
   int  starts      = 0;
+  int  period_edges;
   real period_time, period_stretch, period_charge;
   int  windows, lows, samples, steps, floats, swaps;
   bit  first_cathodic;
   real window_time, window_stretch, window_end_time, window_end_stretch;
   real low_time, low_stretch, sample_time, sample_stretch;
+  real float_time, float_stretch;
   real edge_time, edge_stretch;
 
   bit  was_int_rst, was_hi_a, was_hi_b, was_lo_a, was_lo_b;
-  bit  was_sample, was_step, was_float, was_swap;
+  bit  was_sample, was_step, was_float, was_swap, was_hold;
 
   int  pulses;
   real pulse_charge  [0:RECORD-1];   // C into the tissue at EB
@@ -223,24 +247,27 @@ module seq_tb;
     was_step    = sc_step;
     was_float   = cf_float;
     was_swap    = cf_swap;
+    was_hold    = hold_clr;
   endtask
 
   // A reset drops the period in progress unjudged, and with it the lead and
-  // the pulse record. The reset clears CF_SWAP with CF_FLOAT low, which is
-  // not counted as a toggle, because the bench reads no edges while RST_N is
-  // low.
+  // the pulse record. The reset clears CF_SWAP in the same instant as it sets
+  // HOLD_CLR, which the reset checks below judge, not the SC sequence.
   task automatic forget();
-    period_open = 1'b0;
-    lead_taken  = 1'b0;
-    have_last   = 1'b0;
-    pulses      = 0;
-    held_width  = DEFAULT_WIDTH;
-    held_gap    = DEFAULT_GAP;
-    held_reset  = DEFAULT_RESET_CYCLES;
-    held_delay  = DEFAULT_CORR_DELAY;
-    held_period = DEFAULT_PERIOD;
-    held_code   = 0;
-    held_loop   = 1'b1;
+    period_open   = 1'b0;
+    lead_taken    = 1'b0;
+    have_last     = 1'b0;
+    pulses        = 0;
+    held_width    = DEFAULT_WIDTH;
+    held_gap      = DEFAULT_GAP;
+    held_reset    = DEFAULT_RESET_CYCLES;
+    held_delay    = DEFAULT_CORR_DELAY;
+    held_period   = DEFAULT_PERIOD;
+    held_code     = 0;
+    hold_expected = 1'b1;
+    release_edges = 0;
+    started       = 1'b0;
+    resets        = resets + 1;
     remember();
   endtask
 
@@ -266,15 +293,16 @@ module seq_tb;
       held_delay  = corr_delay;
       held_period = period_length;
     end
-    held_code    = code;
-    held_loop    = loop_en;
-    expect_pulse = stim_en && taken;
+    held_code     = code;
+    expect_pulse  = stim_en && taken;
+    restart_pulse = expect_pulse && hold_clr;
     if (!lead_taken) begin
       lead_taken = 1'b1;
       lead_held  = lead;
     end
 
     period_open    = 1'b1;
+    period_edges   = 0;
     period_time    = edge_time;
     period_stretch = edge_stretch;
     period_charge  = q_eb;
@@ -317,7 +345,9 @@ module seq_tb;
   endtask
 
   // The first pulse after reset leads as LEAD says (0 cathodic), and every
-  // later one leads opposite to the pulse delivered before it.
+  // later one leads opposite to the pulse delivered before it. Cf starts
+  // every pulse in the orientation that reset left it, reversed once for each
+  // pulse delivered since, so the lead and the orientation move together.
   task automatic check_lead();
     bit expected;
     first_cathodic = hi_b;
@@ -325,9 +355,57 @@ module seq_tb;
     if (first_cathodic != expected)
       fail("polarity", $sformatf("pulse %0d after reset leads %s, expected %s", pulses + 1,
                                  lead_name(first_cathodic), lead_name(expected)));
+    if (cf_swap !== pulses[0])
+      fail("orientation", $sformatf("pulse %0d after reset starts with CF_SWAP %b", pulses + 1, cf_swap));
     last_cathodic = first_cathodic;
     have_last     = 1'b1;
   endtask
+
+  // --------------------------------------------------------------------------
+  // Reset state and same-edge rule
+  // --------------------------------------------------------------------------
+  // Reset opens the bridge and the sink, stops every SC control, clears
+  // CF_SWAP and shorts Cf, and the logic stays so until the synchronizer
+  // lets it go.
+  task automatic check_reset_state(input string when);
+    if (dac_on !== 6'd0 || corr_fix !== 1'b0 || corr_var !== 1'b0 || rep_1 !== 1'b0 || rep_2 !== 1'b0)
+      fail("reset state", $sformatf("%s: DAC_ON %0d CORR_FIX %b CORR_VAR %b REP_1 %b REP_2 %b", when,
+                                    dac_on, corr_fix, corr_var, rep_1, rep_2));
+    if (hi_a !== 1'b0 || hi_b !== 1'b0 || lo_a !== 1'b0 || lo_b !== 1'b0)
+      fail("reset state", $sformatf("%s: HI_A %b HI_B %b LO_A %b LO_B %b", when, hi_a, hi_b, lo_a, lo_b));
+    if (int_rst !== 1'b0 || sc_sample !== 1'b0 || sc_step !== 1'b0 || cf_float !== 1'b0)
+      fail("reset state", $sformatf("%s: INT_RST %b SC_SAMPLE %b SC_STEP %b CF_FLOAT %b", when,
+                                    int_rst, sc_sample, sc_step, cf_float));
+    if (cf_swap !== 1'b0)
+      fail("reset state", $sformatf("%s: CF_SWAP %b, Cf not back in orientation 0", when, cf_swap));
+    if (hold_clr !== 1'b1)
+      fail("reset state", $sformatf("%s: HOLD_CLR %b, Cf not shorted", when, hold_clr));
+    if (setting_error !== 1'b0)
+      fail("reset state", $sformatf("%s: SETTING_ERROR %b", when, setting_error));
+  endtask
+
+  // Separate level shifters let two controls of one switch group overlap by
+  // about 10 ns, so no two bridge controls, and no two SC controls, may move
+  // on one clock edge.
+  task automatic check_same_edge();
+    int bridge, sc;
+    bridge = int'(hi_a !== was_hi_a) + int'(hi_b !== was_hi_b) + int'(lo_a !== was_lo_a) + int'(lo_b !== was_lo_b);
+    sc     = int'(int_rst !== was_int_rst) + int'(sc_sample !== was_sample) + int'(sc_step !== was_step)
+           + int'(cf_float !== was_float) + int'(cf_swap !== was_swap) + int'(hold_clr !== was_hold);
+    if (bridge > 1)
+      fail("same edge", $sformatf("%0d bridge controls moved: HI_A %b>%b HI_B %b>%b LO_A %b>%b LO_B %b>%b", bridge,
+                                  was_hi_a, hi_a, was_hi_b, hi_b, was_lo_a, lo_a, was_lo_b, lo_b));
+    if (sc > 1)
+      fail("same edge", $sformatf("%0d SC controls moved: INT_RST %b>%b SC_SAMPLE %b>%b SC_STEP %b>%b CF_FLOAT %b>%b CF_SWAP %b>%b HOLD_CLR %b>%b",
+                                  sc, was_int_rst, int_rst, was_sample, sc_sample, was_step, sc_step,
+                                  was_float, cf_float, was_swap, cf_swap, was_hold, hold_clr));
+  endtask
+
+  always @(negedge rst_n) begin
+    #1;
+    check_reset_state("at the reset");
+    remember();
+  end
 
   // --------------------------------------------------------------------------
   // Sequence, at every rising clock edge
@@ -336,7 +414,11 @@ module seq_tb;
     #1;
     edge_time    = $realtime - 1.0;
     edge_stretch = stretch_total;
-    if (rst_n === 1'b1) watch_edge();
+    check_same_edge();
+    if (hold_clr === 1'b1) cleared_v = v_ctrl;
+    if (rst_n === 1'b1) release_edges = release_edges + 1;
+    if (rst_n !== 1'b1 || release_edges <= RESET_LATENCY) check_reset_state("in reset");
+    else watch_edge();
     remember();
   end
 
@@ -349,16 +431,29 @@ module seq_tb;
       fail("setting error", $sformatf("SETTING_ERROR %b with WIDTH %0d GAP %0d RESET_CYCLES %0d CORR_DELAY %0d PERIOD %0d",
                                       setting_error, width, gap, reset_cycles, corr_delay, period_length));
 
-    // period start
+    // period start, on the third edge after RST_N rises
     if (int_rst && !was_int_rst) begin
+      if (!started && release_edges != RESET_LATENCY + 1)
+        fail("reset latency", $sformatf("first INT_RST rise on edge %0d after RST_N rose, expected %0d",
+                                        release_edges, RESET_LATENCY + 1));
+      started = 1'b1;
       if (period_open) close_period();
       open_period();
       starts = starts + 1;
+    end else begin
+      if (!started && release_edges == RESET_LATENCY + 1)
+        fail("reset latency", $sformatf("no INT_RST rise on edge %0d after RST_N rose", release_edges));
+      period_edges = period_edges + 1;
     end
 
-    // HOLD_CLR takes LOOP_EN at the period start only
-    if (hold_clr !== !held_loop)
-      fail("hold clear", $sformatf("HOLD_CLR %b with LOOP_EN %b taken at the period start", hold_clr, held_loop));
+    // HOLD_CLR, shorted by reset until a pulse with LOOP_EN high
+    if (period_open && period_edges == held_reset + 1)
+      hold_expected = !loop_en || (hold_expected && !expect_pulse);
+    if (hold_clr !== hold_expected)
+      fail("hold clear", $sformatf("HOLD_CLR %b, expected %b, %0d edges into the period with LOOP_EN %b",
+                                   hold_clr, hold_expected, period_edges, loop_en));
+    if (!hold_clr && was_hold && !loop_en)
+      fail("hold clear", "Cf released with LOOP_EN low");
 
     if (period_open) begin
       if (!int_rst && was_int_rst)
@@ -388,6 +483,10 @@ module seq_tb;
           if (hi_b == first_cathodic)
             fail("polarity", $sformatf("second phase of pulse %0d is %s like the first", pulses + 1,
                                        lead_name(hi_b)));
+          if (restart_pulse) restarts = restarts + 1;
+          if (restart_pulse && (v_ctrl - cleared_v > 1e-12 || cleared_v - v_ctrl > 1e-12))
+            fail("correction restart", $sformatf("pulse %0d after reset found Cf shorted, second phase at %.6f mV, shorted %.6f mV",
+                                                 pulses + 1, v_ctrl * 1e3, cleared_v * 1e3));
         end
         window_time    = edge_time;
         window_stretch = edge_stretch;
@@ -421,10 +520,15 @@ module seq_tb;
       end
       if ((sc_step && was_sample) || (sc_sample && was_step))
         fail("sc gap", "SC_SAMPLE and SC_STEP in adjacent cycles");
-      if (cf_float && !was_float)
+      if (cf_float && !was_float) begin
         floats = floats + 1;
+        expect_cycles("float cycle", "SC_SAMPLE to CF_FLOAT", sample_time, sample_stretch, 4);
+      end
+      if (!cf_float && was_float)
+        expect_cycles("float cycle", "SC_SAMPLE to CF_FLOAT end", sample_time, sample_stretch, 7);
       if (cf_swap !== was_swap) begin
         swaps = swaps + 1;
+        expect_cycles("swap cycle", "SC_SAMPLE to CF_SWAP", sample_time, sample_stretch, 5);
         if (!cf_float || !was_float)
           fail("cf swap", $sformatf("CF_SWAP toggled with CF_FLOAT %b before and %b after", was_float, cf_float));
       end
@@ -520,6 +624,114 @@ module seq_tb;
     $display("scenario %s", name);
   endtask
 
+  // --------------------------------------------------------------------------
+  // Reset in a given state
+  // --------------------------------------------------------------------------
+  // RST_N falls RESET_AT after the rising edge that finds the state, and
+  // rises RELEASE_AT after the last of held_edges rising edges, or
+  // SHORT_RESET later with no edge between when held_edges is 0. Pulses are
+  // asked for until the state is found.
+  typedef enum int {IDLE_SWAP_LOW, IDLE_SWAP_HIGH, PHASE_1, PHASE_2, BRIDGE_OPEN_GAP, AFTER_SAMPLE,
+                    IN_STEP, FLOAT_BEFORE_SWAP, FLOAT_AFTER_SWAP} state_t;
+
+  function automatic bit in_state(input state_t state);
+    bit quiet;
+    quiet = !(lo_a || lo_b || hi_a || hi_b || int_rst || sc_sample || sc_step || cf_float);
+    case (state)
+      IDLE_SWAP_LOW:     return quiet && period_open && floats > 0 && !cf_swap && period_edges > 40;
+      IDLE_SWAP_HIGH:    return quiet && period_open && floats > 0 && cf_swap && period_edges > 40;
+      PHASE_1:           return (hi_a || hi_b) && windows == 1 && phase_cycles_seen() == 4;
+      PHASE_2:           return (hi_a || hi_b) && windows == 2 && phase_cycles_seen() == 6;
+      BRIDGE_OPEN_GAP:   return !(lo_a || lo_b || hi_a || hi_b) && windows == 1 && lows == 1 && was_lo_a == 1'b0
+                                && was_lo_b == 1'b0;
+      AFTER_SAMPLE:      return !sc_sample && !sc_step && samples == 1 && steps == 0;
+      IN_STEP:           return sc_step;
+      FLOAT_BEFORE_SWAP: return cf_float && swaps == 0;
+      FLOAT_AFTER_SWAP:  return cf_float && swaps == 1;
+      default:           return 1'b0;
+    endcase
+  endfunction
+
+  // Cycles since the sink window of this phase opened
+  function automatic int phase_cycles_seen();
+    return int'(((edge_time - window_time) - (edge_stretch - window_stretch)) / CYCLE + 0.5);
+  endfunction
+
+  task automatic reset_in(input state_t state, input int held_edges);
+    int cycles;
+    cycles  = 0;
+    stim_en = 1'b1;
+    do begin
+      @(posedge clk);
+      #2;
+      cycles = cycles + 1;
+    end while (!(rst_n === 1'b1 && release_edges > RESET_LATENCY && in_state(state)) && cycles < 4 * START_WAIT);
+    if (cycles >= 4 * START_WAIT)
+      fail("reset state", $sformatf("state %s not reached within %0d cycles", state.name(), cycles));
+    #(RESET_AT - 2.0);
+    rst_n = 1'b0;
+    forget();
+    if (held_edges == 0) begin
+      #(SHORT_RESET);
+    end else begin
+      repeat (held_edges) @(posedge clk);
+      #(RELEASE_AT);
+    end
+    rst_n = 1'b1;
+  endtask
+
+  // After every reset state, four pulses with skew +1, then two idle periods
+  // and three pulses, so the first pulse after reset and a later restart of
+  // the orientation both get checked
+  task automatic reset_case(input state_t state, input int held_edges, input bit lead_value);
+    lead = lead_value;
+    reset_in(state, held_edges);
+    run(4, 1'b1);
+    run(2, 1'b0);
+    run(3, 1'b1);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Random inputs
+  // --------------------------------------------------------------------------
+  // xorshift32 from a fixed seed, so every run draws the same sequence
+  int unsigned draw_state = 32'h1d872b41;
+
+  function automatic int unsigned draw();
+    draw_state = draw_state ^ (draw_state << 13);
+    draw_state = draw_state ^ (draw_state >> 17);
+    draw_state = draw_state ^ (draw_state << 5);
+    return draw_state;
+  endfunction
+
+  // At every falling edge STIM_EN toggles with odds 30 in 1000, LOOP_EN 15 in
+  // 1000, and RST_N pulses 3 in 1000, for 0 to 3 rising edges
+  task automatic random_inputs(input int cycles);
+    int unsigned roll;
+    int          held_edges;
+    repeat (cycles) begin
+      @(negedge clk);
+      roll = draw() % 1000;
+      if (roll < 30) begin
+        stim_en = !stim_en;
+      end else if (roll < 45) begin
+        loop_en = !loop_en;
+      end else if (roll < 48) begin
+        held_edges = draw() % 4;
+        #(RESET_AT);
+        rst_n = 1'b0;
+        forget();
+        if (held_edges == 0) begin
+          #(SHORT_RESET);
+        end else begin
+          repeat (held_edges) @(posedge clk);
+          #(RELEASE_AT);
+        end
+        rst_n = 1'b1;
+      end
+    end
+  endtask
+
   // Three pulsed periods at valid settings
   task automatic at_limit(input int w, input int g, input int r, input int d, input int p);
     apply(w, g, r, d, p);
@@ -610,39 +822,41 @@ module seq_tb;
     // settings at their limits: WIDTH GAP RESET_CYCLES CORR_DELAY PERIOD
     scenario("settings at their limits, skew +1");
     restart(1'b0, 1);
-    at_limit(  1,   2,   1,   2,  13);
-    at_limit(  1,   2,   1,   2, 255);
-    at_limit( 10,   2,   1,   2, 255);
-    at_limit( 10,   2,   1,   2,  31);
-    at_limit( 10, 226,   1,   2, 255);
+    at_limit(  1,   3,   1,   2,  16);
+    at_limit(  1,   3,   1,   2, 255);
+    at_limit( 10,   3,   1,   2, 255);
+    at_limit( 10,   3,   1,   2,  34);
+    at_limit( 10, 224,   1,   2, 255);
     at_limit( 10,  40,   1,   2, 100);
-    at_limit( 10,   2, 200,   2, 230);
-    at_limit( 10,   2,  30,   2, 100);
-    at_limit( 10,   2,   1, 200, 229);
-    at_limit( 10,   2,   1,  40, 100);
-    at_limit(  5,   3,   2,   3,  24);
-    at_limit( 10,   2,   1,   2, 100);
+    at_limit( 10,   3, 200,   2, 233);
+    at_limit( 10,   3,  30,   2, 100);
+    at_limit( 10,   3,   1, 200, 232);
+    at_limit( 10,   3,   1,  40, 100);
+    at_limit(  5,   4,   2,   3,  27);
+    at_limit( 10,   3,   1,   2, 100);
 
     scenario("settings at their limits, LEAD 1, skew -1");
     restart(1'b1, -1);
-    at_limit(  1,   2,   1,   2,  13);
-    at_limit( 10,   2,   1,   2, 255);
-    at_limit( 10,   2,   1,   2,  31);
+    at_limit(  1,   3,   1,   2,  16);
+    at_limit( 10,   3,   1,   2, 255);
+    at_limit( 10,   3,   1,   2,  34);
 
     // settings just past their limits
     scenario("settings past their limits, skew -1");
     restart(1'b0, -1);
     run(2, 1'b1);
-    past_limit(  0,   2,   1,   2, 100);
+    past_limit(  0,   3,   1,   2, 100);
+    past_limit( 10,   2,   1,   2, 100);
     past_limit( 10,   1,   1,   2, 100);
     past_limit( 10,   0,   1,   2, 100);
-    past_limit( 10,   2,   0,   2, 100);
-    past_limit( 10,   2,   1,   1, 100);
-    past_limit( 10,   2,   1,   2,  30);
-    past_limit(  1,   2,   1,   2,  12);
-    past_limit( 11,   2,   1,   2, 100);
-    past_limit( 11,   2,   1,   2, 255);
-    past_limit( 10,   2,   1,   2,   0);
+    past_limit( 10,   3,   0,   2, 100);
+    past_limit( 10,   3,   1,   1, 100);
+    past_limit( 10,   3,   1,   2,  33);
+    past_limit(  1,   3,   1,   2,  15);
+    past_limit( 10, 225,   1,   2, 255);
+    past_limit( 11,   3,   1,   2, 100);
+    past_limit( 11,   3,   1,   2, 255);
+    past_limit( 10,   3,   1,   2,   0);
 
     // settings changed inside a period take effect at the next start
     scenario("settings changed inside a period");
@@ -701,6 +915,55 @@ module seq_tb;
     residual_run(1);
     scenario("residual, skew -1");
     residual_run(-1);
+
+    // reset in every state
+    scenario("reset in every state, skew +1");
+    restart(1'b0, 1);
+    run(3, 1'b1);
+    reset_case(IDLE_SWAP_LOW,     2, 1'b0);
+    reset_case(IDLE_SWAP_HIGH,    2, 1'b0);
+    reset_case(PHASE_1,           1, 1'b1);
+    reset_case(PHASE_2,           3, 1'b0);
+    reset_case(BRIDGE_OPEN_GAP,   2, 1'b0);
+    reset_case(AFTER_SAMPLE,      2, 1'b1);
+    reset_case(IN_STEP,           2, 1'b0);
+    reset_case(FLOAT_BEFORE_SWAP, 2, 1'b0);
+    reset_case(FLOAT_AFTER_SWAP,  2, 1'b1);
+    reset_case(IDLE_SWAP_HIGH,    0, 1'b0);
+    reset_case(FLOAT_AFTER_SWAP,  0, 1'b0);
+    reset_case(PHASE_2,           0, 1'b1);
+
+    scenario("reset with LOOP_EN low, skew +1");
+    restart(1'b0, 1);
+    run(5, 1'b1);
+    loop_en = 1'b0;
+    run(3, 1'b1);
+    reset_in(IDLE_SWAP_HIGH, 2);
+    run(3, 1'b1);
+    reset_in(FLOAT_AFTER_SWAP, 2);
+    run(2, 1'b0);
+    run(3, 1'b1);
+    reset_in(PHASE_1, 0);
+    run(3, 1'b1);
+    loop_en = 1'b1;
+    on_first = pulses;
+    run(21, 1'b1);
+    judge_pairs("LOOP_EN high after a reset with it low, pulses 11 to 20", on_first + 10, on_first + 19, 1'b1);
+
+    scenario("settled loop after a reset inside the SC window, skew -1");
+    restart(1'b0, -1);
+    run(6, 1'b1);
+    reset_in(FLOAT_AFTER_SWAP, 2);
+    run(21, 1'b1);
+    judge_pairs("after a reset inside the SC window, pulses 11 to 20", 10, 19, 1'b1);
+
+    // STIM_EN, LOOP_EN and RST_N at random cycles
+    scenario("random STIM_EN, LOOP_EN and RST_N, skew +1");
+    restart(1'b0, 1);
+    random_inputs(RANDOM_CYCLES);
+    loop_en = 1'b1;
+    run(3, 1'b1);
+    $display("resets %0d, pulses that found Cf shorted %0d", resets, restarts);
 
     run(2, 1'b0);
     $display("failures = %0d", failures);

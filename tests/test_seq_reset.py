@@ -17,7 +17,7 @@ def test_rtl_has_no_unknown_outputs(tmp_path):
 
 def test_output_without_reset_value_is_counted(tmp_path):
     text = RTL.read_text()
-    line = "      HOLD_CLR      <= 1'b0;\n"
+    line = "      HOLD_CLR      <= 1'b1;\n"
     assert text.count(line) == 1
     patched = tmp_path / "botquil_seq.sv"
     patched.write_text(text.replace(line, ""))
