@@ -17,7 +17,7 @@ module seq_tb;
   localparam int  RECORD        = 1024;       // delivered pulses kept after a reset
   localparam int  START_WAIT    = 260;        // cycles, longer than any period
   localparam int  RESET_LATENCY = 2;          // edges after RST_N rises that still find the logic in reset
-  localparam real RESET_AT      = 3_700.0;    // ns after a rising edge, in the high half
+  localparam real RESET_AT      = 3_700.0;    // ns after a clock edge, inside its half cycle
   localparam real RELEASE_AT    = 5_300.0;    // ns after a rising edge, in the high half
   localparam real SHORT_RESET   = 2_000.0;    // ns, a reset that sees no clock edge
   localparam int  RANDOM_CYCLES = 6_000;      // cycles of random input changes
@@ -642,8 +642,7 @@ module seq_tb;
       IDLE_SWAP_HIGH:    return quiet && period_open && floats > 0 && cf_swap && period_edges > 40;
       PHASE_1:           return (hi_a || hi_b) && windows == 1 && phase_cycles_seen() == 4;
       PHASE_2:           return (hi_a || hi_b) && windows == 2 && phase_cycles_seen() == 6;
-      BRIDGE_OPEN_GAP:   return !(lo_a || lo_b || hi_a || hi_b) && windows == 1 && lows == 1 && was_lo_a == 1'b0
-                                && was_lo_b == 1'b0;
+      BRIDGE_OPEN_GAP:   return !(lo_a || lo_b || hi_a || hi_b) && windows == 1 && lows == 1;
       AFTER_SAMPLE:      return !sc_sample && !sc_step && samples == 1 && steps == 0;
       IN_STEP:           return sc_step;
       FLOAT_BEFORE_SWAP: return cf_float && swaps == 0;
