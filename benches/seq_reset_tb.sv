@@ -83,6 +83,16 @@ module seq_reset_tb;
     end
   end
 
+  // A run whose settings were refused exercises no pulse, so it counts
+  // nothing and must not pass
+  localparam int MIN_PULSES = 6;
+  int pulses = 0;
+
+  always @(posedge CLK) begin
+    #1ns;
+    if (SC_SAMPLE === 1'b1) pulses++;
+  end
+
   // --------------------------------------------------------------------------
   // Reset sequence
   // --------------------------------------------------------------------------
@@ -125,6 +135,8 @@ module seq_reset_tb;
     RST_N = 1'b1;
     wait_cycles(300);
 
+    if (pulses < MIN_PULSES)
+      $fatal(1, "reset test: %0d pulses delivered, at least %0d expected", pulses, MIN_PULSES);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_test_complete");
     $finish;

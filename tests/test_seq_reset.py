@@ -49,6 +49,16 @@ def test_bench_that_prints_no_count_fails(tmp_path):
         seq_reset.unknown_outputs([RTL], tmp_path / "work", bench=bench)
 
 
+def test_refused_settings_fail(tmp_path):
+    text = seq_reset.BENCH.read_text()
+    line = "    GAP          = 8'd3;\n"
+    assert text.count(line) == 1
+    bench = tmp_path / "seq_reset_tb.sv"
+    bench.write_text(text.replace(line, "    GAP          = 8'd2;\n"))
+    with pytest.raises(ResetTestError, match="pulses delivered"):
+        seq_reset.unknown_outputs([RTL], tmp_path / "work", bench=bench)
+
+
 def test_compile_error_fails(tmp_path):
     broken = tmp_path / "botquil_seq.sv"
     broken.write_text(RTL.read_text().replace("endmodule", ""))
