@@ -83,6 +83,16 @@ module seq_reset_tb;
     end
   end
 
+  // A run whose settings were refused exercises no pulse, so it counts
+  // nothing and must not pass
+  localparam int MIN_PULSES = 6;
+  int pulses = 0;
+
+  always @(posedge CLK) begin
+    #1ns;
+    if (SC_SAMPLE === 1'b1) pulses++;
+  end
+
   // --------------------------------------------------------------------------
   // Reset sequence
   // --------------------------------------------------------------------------
@@ -100,12 +110,14 @@ module seq_reset_tb;
     LOOP_EN      = 1'b1;
     LEAD         = 1'b0;
     WIDTH        = 8'd10;
-    GAP          = 8'd2;
+    GAP          = 8'd3;
     RESET_CYCLES = 8'd1;
     CORR_DELAY   = 8'd2;
     PERIOD       = 8'd100;
 
-    // first release, then two periods and into the sink window of the third
+    // First release, then two periods and into the sink window of the third.
+    // The synchronizer holds the logic for two more edges, so the third edge
+    // after a release starts cycle 0.
     wait_cycles(2);
     RST_N = 1'b1;
     wait_cycles(206);
@@ -114,8 +126,17 @@ module seq_reset_tb;
     // second release, in the middle of the period
     wait_cycles(40);
     RST_N = 1'b1;
+    wait_cycles(133);
+
+    // 2 us of reset between two edges, in cycle 30 of the second pulse, with
+    // CF_FLOAT high and CF_SWAP high from the first
+    RST_N = 1'b0;
+    #2us;
+    RST_N = 1'b1;
     wait_cycles(300);
 
+    if (pulses < MIN_PULSES)
+      $fatal(1, "reset test: %0d pulses delivered, at least %0d expected", pulses, MIN_PULSES);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_test_complete");
     $finish;

@@ -17,7 +17,7 @@ def test_rtl_has_no_unknown_outputs(tmp_path):
 
 def test_output_without_reset_value_is_counted(tmp_path):
     text = RTL.read_text()
-    line = "      HOLD_CLR      <= 1'b0;\n"
+    line = "      HOLD_CLR      <= 1'b1;\n"
     assert text.count(line) == 1
     patched = tmp_path / "botquil_seq.sv"
     patched.write_text(text.replace(line, ""))
@@ -46,6 +46,16 @@ def test_bench_that_prints_no_count_fails(tmp_path):
     bench = tmp_path / "seq_reset_tb.sv"
     bench.write_text(text.replace(line, ""))
     with pytest.raises(ResetTestError, match="no unknown_outputs line"):
+        seq_reset.unknown_outputs([RTL], tmp_path / "work", bench=bench)
+
+
+def test_refused_settings_fail(tmp_path):
+    text = seq_reset.BENCH.read_text()
+    line = "    GAP          = 8'd3;\n"
+    assert text.count(line) == 1
+    bench = tmp_path / "seq_reset_tb.sv"
+    bench.write_text(text.replace(line, "    GAP          = 8'd2;\n"))
+    with pytest.raises(ResetTestError, match="pulses delivered"):
         seq_reset.unknown_outputs([RTL], tmp_path / "work", bench=bench)
 
 
