@@ -13,7 +13,10 @@ VBITS   bits   0      0.5
 * ----------------------------------------------------------------------------
 * Controls: hold, second phase at code 63
 * ----------------------------------------------------------------------------
-VSAMPLE sample 0      0
+* Cs floats in hold with its plates on junctions alone, which leaves the
+* operating point singular. SAMPLE parks it on the integrators instead,
+* behind the open step switches, so SUM sees the same devices.
+VSAMPLE sample 0      {vdd}
 VSTEP   step   0      0
 VFLOAT  float  0      0
 VSWAP   swap   0      0
@@ -36,9 +39,6 @@ VREP    repout 0      1.3
 * the sweep.
 LDC     vctrl  sum    1e15
 
-* The Cs plates float in hold, and the kit's junctions alone leave the
-* operating point singular. The shunt conductance is noiseless.
-.option rshunt=1e12
 
 * Wire loads
 XCW1    vctrl  0      cparasitic c=60f
@@ -64,8 +64,9 @@ let period = 200e-6
 let pair   = 4e-3
 
 * Operating point
-* The offset and the current are printed because an operating point that
-* fails falls back to a transient one without an error.
+* ngspice's fallback to a transient operating point is switched off, so an
+* operating point that fails ends the run.
+optran 1 1 1 0 1u 0
 op
 let vctrl_offset_mv = 1e3*(v(vctrl) - v(vmid))
 let i_corr_dc_ua = -1e6*i(vsink)

@@ -52,9 +52,11 @@ VINT    vint   0      1.3
 * point only. It resonates with Cf well below the first frequency swept.
 LDC     vctrl  sum    1e15
 
-* The Cs plates float in hold and follower, and the kit's junctions alone
-* leave the operating point singular, so every node gets 1 TOhm to ground.
-.option rshunt=1e12
+* In hold Cs floats on junctions alone, and so does Cf while CF_FLOAT opens
+* it, which leaves the operating point singular. Hold and follower therefore
+* park Cs on the integrators through SAMPLE, behind the open step switches,
+* and the follower is the one that HOLD_CLR makes, which keeps Cf across it. SUM and
+* OUT see the same devices as in the channel's hold and CF_FLOAT.
 
 * ----------------------------------------------------------------------------
 * Loop probe
@@ -68,6 +70,7 @@ VSENSE  probe  vctrl  0
 
 .control
 set noaskquit
+optran 1 1 1 0 1u 0
 let vhigh = @vddh[dc]
 let pm_all = vector(3)
 
@@ -82,8 +85,11 @@ while config < 3
   if config = 0
     alter vstep dc = $&vhigh
   end
+  if config > 0
+    alter vsample dc = $&vhigh
+  end
   if config = 2
-    alter vfloat dc = $&vhigh
+    alter vclr dc = $&vhigh
   end
 
   alter vinj  acmag = 1

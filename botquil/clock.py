@@ -6,7 +6,7 @@ STRETCH = 2e-6
 EDGE = 5e-9
 PERIOD_CYCLES = 100
 PHASE1_STRETCH_CYCLE = 6     # inside cycles 2-11
-PHASE2_STRETCH_CYCLE = 18    # inside cycles 14-23
+PHASE2_STRETCH_CYCLE = 18    # inside cycles 15-24
 
 
 def stretched_cycles(skew, periods):

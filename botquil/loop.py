@@ -24,7 +24,20 @@ from .bench import ROOT, run_deck
 
 PERIODS = 4
 RESET_RELEASE = 15e-6
-FIRST_EDGE = 20e-6
+CLOCK_START = 20e-6
+
+# Reset shorts Cf until the first delivered pulse, so the start state would
+# not survive it in the channel. The sequencer is reset and runs one dark
+# period with VDDL at 0 V, which holds every level shifter off, and VDDL
+# comes up in that period's idle half. LEAD high makes the dark period lead
+# anodic, so the first lit period leads cathodic, as the model's first does.
+SYNC_CYCLES = 2                  # edges that the reset synchronizer takes
+DARK_CYCLES = 100                # one period at the default setting
+VDDL_UP_CYCLE = 50               # of the dark period
+PRE_EDGES = [CLOCK_START + k * clock.CYCLE for k in range(SYNC_CYCLES + DARK_CYCLES)]
+FIRST_EDGE = CLOCK_START + (SYNC_CYCLES + DARK_CYCLES) * clock.CYCLE
+VDDL_UP = PRE_EDGES[SYNC_CYCLES + VDDL_UP_CYCLE] + 5e-6
+VDDL_RAMP = 1e-6
 HANDOVER_FLOOR = 20e-3
 MAX_STEP = 2e-6
 RS = 5e3
@@ -35,9 +48,6 @@ TERMINAL_START = 1.2
 # junction capacitance, and the time step collapses where a phase ends.
 PAD_PF = 10.0
 
-# Clock edges between the reset's release and the first period, which the
-# sequencer's reset synchronizer takes
-SYNC_EDGES = []
 
 BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_dac", "r_cor", "c1", "c2", "v_int", "v_reset",
                  "scint_a", "scint_e_mv", "scint_rho", "a0_db", "vos_mv", "loop_gain"]
@@ -108,8 +118,8 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_
     step is (code, time) for a code change inside the run."""
     stop = edges[PERIODS * clock.PERIOD_CYCLES] + 5e-6
     vmid, reset = figures["vmid"], figures["v_reset"]
-    (setting.folder / "clock.txt").write_text(clock.event_file(SYNC_EDGES + edges))
-    breakpoints = "0 0 " + " ".join(f"{time:.12e} 0" for time, _ in clock.events(SYNC_EDGES + edges)[1:])
+    (setting.folder / "clock.txt").write_text(clock.event_file(PRE_EDGES + edges))
+    breakpoints = "0 0 " + " ".join(f"{time:.12e} 0" for time, _ in clock.events(PRE_EDGES + edges)[1:])
     vddl = "{vddl}"
     pdk = os.environ["PDK_ROOT"]
     step_code, step_at = step if step else (None, None)
@@ -121,7 +131,7 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_
         "",
         "* supplies and reference",
         "VDDH   vddh 0  {vdd}",
-        "VDDL   vddl 0  {vddl}",
+        f"VDDL   vddl 0  pwl(0 0 {VDDL_UP:.9g} 0 {VDDL_UP + VDDL_RAMP:.9g} {{vddl}})",
         "IREF   vddh iref  2u",
         "RIREF  vddh iref  100meg",
         "",
@@ -157,7 +167,8 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_
         *code_sources(setting, code, step_code, step_at),
         f"VSTIM  stim_en 0 {vddl}",
         f"VLOOP  loop_en 0 {vddl if loop_enable else 0}",
-        "XSEQ   vddl 0 clk rst_n code0 code1 code2 code3 code4 code5 stim_en loop_en",
+        f"VLEAD  lead 0 {vddl}",
+        "XSEQ   vddl 0 clk rst_n code0 code1 code2 code3 code4 code5 stim_en loop_en lead",
         "+ on0 on1 on2 on3 on4 on5 fix var hi_a hi_b lo_a lo_b rep_1 rep_2",
         "+ int_rst sample step float swap clr botquil_seq_drive",
         "",

@@ -9,7 +9,7 @@
 // at the most significant end, so the ranges ascend and bit 0 is the first
 // node of its list on the d_cosim instance.
 module botquil_seq_cosim (
-    input  wire [0:9]  inputs,
+    input  wire [0:10] inputs,
     output wire [0:19] outputs
 );
 
@@ -19,7 +19,7 @@ module botquil_seq_cosim (
       .CODE          ({inputs[7], inputs[6], inputs[5], inputs[4], inputs[3], inputs[2]}),
       .STIM_EN       (inputs[8]),
       .LOOP_EN       (inputs[9]),
-      .LEAD          (1'b0),
+      .LEAD          (inputs[10]),
       .WIDTH         (8'd10),
       .GAP           (8'd3),
       .RESET_CYCLES  (8'd1),

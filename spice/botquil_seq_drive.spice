@@ -1,7 +1,7 @@
 * ============================================================================
 * botquil_seq_drive.spice  Co-simulated sequencer with stdcell output buffers
 * ============================================================================
-.subckt botquil_seq_drive VDDL VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 STIM_EN LOOP_EN
+.subckt botquil_seq_drive VDDL VSS CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 STIM_EN LOOP_EN LEAD
 + DAC_ON0 DAC_ON1 DAC_ON2 DAC_ON3 DAC_ON4 DAC_ON5 CORR_FIX CORR_VAR HI_A HI_B
 + LO_A LO_B REP_1 REP_2 INT_RST SC_SAMPLE SC_STEP CF_FLOAT CF_SWAP HOLD_CLR
 
@@ -27,6 +27,7 @@ CIN_CODE4    CODE4    VSS  10f
 CIN_CODE5    CODE5    VSS  10f
 CIN_STIM_EN  STIM_EN  VSS  10f
 CIN_LOOP_EN  LOOP_EN  VSS  10f
+CIN_LEAD     LEAD     VSS  10f
 
 AIN_RST_N    [%vd(RST_N VSS)]    [rst_n_bit]    botquil_seq_in
 AIN_CODE0    [%vd(CODE0 VSS)]    [code0_bit]    botquil_seq_in
@@ -37,6 +38,7 @@ AIN_CODE4    [%vd(CODE4 VSS)]    [code4_bit]    botquil_seq_in
 AIN_CODE5    [%vd(CODE5 VSS)]    [code5_bit]    botquil_seq_in
 AIN_STIM_EN  [%vd(STIM_EN VSS)]  [stim_en_bit]  botquil_seq_in
 AIN_LOOP_EN  [%vd(LOOP_EN VSS)]  [loop_en_bit]  botquil_seq_in
+AIN_LEAD     [%vd(LEAD VSS)]     [lead_bit]     botquil_seq_in
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -48,7 +50,7 @@ AIN_LOOP_EN  [%vd(LOOP_EN VSS)]  [loop_en_bit]  botquil_seq_in
 + sim_args=["$ROOT/build/cosim/botquil_seq.vvp"]
 
 ASEQ [CLK rst_n_bit code0_bit code1_bit code2_bit
-+ code3_bit code4_bit code5_bit stim_en_bit loop_en_bit]
++ code3_bit code4_bit code5_bit stim_en_bit loop_en_bit lead_bit]
 + [dac_on0_bit dac_on1_bit dac_on2_bit dac_on3_bit dac_on4_bit dac_on5_bit corr_fix_bit
 + corr_var_bit hi_a_bit hi_b_bit lo_a_bit lo_b_bit rep_1_bit rep_2_bit
 + int_rst_bit sc_sample_bit sc_step_bit cf_float_bit cf_swap_bit hold_clr_bit]
