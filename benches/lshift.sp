@@ -1,5 +1,7 @@
 * lshift: switching, static current and fail-safe of one level shifter and the supply sense
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
@@ -13,12 +15,15 @@ VDDL   vddl  0  PWL(0 0  52u 0  53u {vddl}  130u {vddl}  131u 0  170u 0  171u {v
 VSS    vss   0  0
 
 * ----------------------------------------------------------------------------
-* Input, 1 ns edges through 1 kOhm
+* Input, a kit buffer on VDDL as in the channel
 * ----------------------------------------------------------------------------
+* The buffer's own edge, not the source's 1 ns one, reaches IN, as from the
+* sequencer. It runs from the bench's VDDL, outside the shifter's meter.
 VIN    drive 0  PWL(0 0  70u 0  70.001u {vddl}  90u {vddl}  90.001u 0
 +                   110u 0  110.001u {vddl}  130u {vddl}  131u 0  170u 0  171u {vddl}
 +                   200u {vddl}  800u 0.6  1400u {vddl})
-RIN    drive in  1k
+RIN    drive buf_in  1k
+XBUF   in  buf_in  vddl  vss  sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Device under test, on supplies of its own for its static current
@@ -54,14 +59,18 @@ XL17   vddl vddh vss vss off  load17_p load17_n  botquil_lshift
 XL18   vddl vddh vss vss off  load18_p load18_n  botquil_lshift
 XL19   vddl vddh vss vss off  load19_p load19_n  botquil_lshift
 
-.options method=gear reltol=1e-4
+* Device stress needs reltol 1e-5, since 1e-4 leaves about 0.4 mV of solver
+* error at 3.6 V.
+.options method=gear reltol=1e-5
 .csparam high_level={vdd}
 .csparam low_level={vddl}
 
 .control
 save v(in) v(out) v(out_n) v(off) v(vddl) i(vmh) i(vml) i(vms)
-+ v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.out_b) v(xdut.outn_b) v(xdut.nor_p)
-+ v(xsense.x) v(xsense.xb)
++ v(vddh_dut) v(vddh_sense) v(vddl_dut) v(vss)
++ v(xdut.cas) v(xdut.cas_n) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.out_b) v(xdut.outn_b) v(xdut.nor_p)
++ v(xsense.nc1) v(xsense.nc2) v(xsense.pb) v(xsense.pc1) v(xsense.ref) v(xsense.x) v(xsense.xb)
++ v(xsense.xc) v(xsense.xm)
 * A 1 us step limit gives the delays and stress of a 2 ns one, in a tenth of the time.
 tran 2n 1400u 0 1u
 let half_in  = low_level / 2
@@ -118,16 +127,13 @@ let window_end   = off_fall_t - 2u
 meas tran window_out_v  max v(out)   from=$&window_start to=$&window_end
 meas tran window_outn_v min v(out_n) from=$&window_start to=$&window_end
 
-* Device stress
-* The span of the VDDH nodes bounds every hv device. The input devices see
-* a VDDL node at the gate, so their gate to drain voltage is taken directly.
-let top    = max(max(vecmax(v(xdut.hold)), vecmax(v(xdut.hold_n))), max(vecmax(v(xdut.out_b)), vecmax(v(xdut.outn_b))))
-let top    = max(top, max(vecmax(v(xdut.nor_p)), max(vecmax(v(out)), vecmax(v(out_n)))))
-let top    = max(top, max(vecmax(v(off)), max(vecmax(v(xsense.x)), vecmax(v(xsense.xb)))))
-let bottom = min(min(vecmin(v(xdut.hold)), vecmin(v(xdut.hold_n))), min(vecmin(v(xdut.out_b)), vecmin(v(xdut.outn_b))))
-let bottom = min(bottom, min(vecmin(v(xdut.nor_p)), min(vecmin(v(out)), vecmin(v(out_n)))))
-let bottom = min(bottom, min(vecmin(v(off)), min(vecmin(v(xsense.x)), vecmin(v(xsense.xb)))))
-let stress_v = max(top - bottom, max(vecmax(v(xdut.hold) - v(xdut.in_n)), vecmax(v(xdut.hold_n) - v(in))))
+* Device stress, from the post script
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(in) v(off) v(out) v(out_n) v(vddh_dut) v(vddh_sense) v(vddl) v(vddl_dut) v(vss)
++ v(xdut.cas) v(xdut.cas_n) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.nor_p) v(xdut.out_b) v(xdut.outn_b)
++ v(xsense.nc1) v(xsense.nc2) v(xsense.pb) v(xsense.pc1) v(xsense.ref) v(xsense.x) v(xsense.xb)
++ v(xsense.xc) v(xsense.xm)
 
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
@@ -147,7 +153,6 @@ echo "sense_threshold_v = $&sense_threshold_v"
 echo "sense_release_v = $&sense_release_v"
 echo "window_out_v = $&window_out_v"
 echo "window_outn_v = $&window_outn_v"
-echo "stress_v = $&stress_v"
 .endc
 
 .end
