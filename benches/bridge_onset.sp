@@ -1,5 +1,8 @@
 * bridge_onset: second-phase onset of the bridge with a charged electrode
 
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi
+
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
@@ -12,8 +15,7 @@
 .param lead    = 5u
 .param cycle   = 20u
 .param width   = 200u
-.param edge    = 0.5n
-.param skew    = 13n
+.param edge    = 1n
 .param t_lo1   = {lead}
 .param t_on1   = {lead + cycle}
 .param t_off1  = {lead + cycle + width}
@@ -27,36 +29,56 @@
 * Supplies and reference
 * ----------------------------------------------------------------------------
 VDDH   vddh 0  {vdd}
+VDDL   vddl 0  {vddl}
 VSS    vss  0  0
 IREF   vddh iref  2u
 RIREF  vddh iref  100meg
 
 * ----------------------------------------------------------------------------
-* Level-shifter outputs, 0.5 ns edges through 2 kOhm
+* Controls, kit buffers on VDDL into the channel's own level shifters
 * ----------------------------------------------------------------------------
-* The shifters give these edges into a bridge gate. 2 kOhm is weaker than a
-* shifter's output stage, so no gate is held more firmly than in the channel.
-* A shifter's OUT lags its OUT_N by about 13 ns on a rising input and leads it
-* by as much on a falling one (typical), so the sink switches inside the high
-* side's window.
-VLA    la_src   0  pwl(0 0 {t_lo1} 0 {t_lo1 + edge} {vdd} {t_lo2} {vdd} {t_lo2 + edge} 0)
-VLB    lb_src   0  pwl(0 0 {t_lo2} 0 {t_lo2 + edge} {vdd} {t_lo2_o} {vdd} {t_lo2_o + edge} 0)
-VHB    hb_src   0  pwl(0 {vdd} {t_on1} {vdd} {t_on1 + edge} 0 {t_off1} 0 {t_off1 + edge} {vdd})
-VHA    ha_src   0  pwl(0 {vdd} {t_on2} {vdd} {t_on2 + edge} 0 {t_off2} 0 {t_off2 + edge} {vdd})
-VON    on_src   0  pwl(0 0 {t_on1 + skew} 0 {t_on1 + skew + edge} {vdd} {t_off1 - skew} {vdd}
-+                      {t_off1 - skew + edge} 0 {t_on2 + skew} 0 {t_on2 + skew + edge} {vdd}
-+                      {t_off2 - skew} {vdd} {t_off2 - skew + edge} 0)
-VFIX   fix_src  0  pwl(0 0 {t_on1 + skew} 0 {t_on1 + skew + edge} {vdd} {t_off1 - skew} {vdd}
-+                      {t_off1 - skew + edge} 0)
-VVAR   var_src  0  pwl(0 0 {t_on2 + skew} 0 {t_on2 + skew + edge} {vdd} {t_off2 - skew} {vdd}
-+                      {t_off2 - skew + edge} 0)
-RLA    la_src   la   2k
-RLB    lb_src   lb   2k
-RHA    ha_src   ha_n 2k
-RHB    hb_src   hb_n 2k
-RON    on_src   on   2k
-RVAR   var_src  var  2k
-RFIX   fix_src  fix  2k
+* Each control changes on one edge for all its bits, as from the sequencer,
+* so the shifters alone set the order in which the bridge and the sink move.
+VLO1   lo1_src  0  pwl(0 0 {t_lo1} 0 {t_lo1 + edge} {vddl} {t_lo2} {vddl} {t_lo2 + edge} 0)
+VLO2   lo2_src  0  pwl(0 0 {t_lo2} 0 {t_lo2 + edge} {vddl} {t_lo2_o} {vddl} {t_lo2_o + edge} 0)
+VHI1   hi1_src  0  pwl(0 0 {t_on1} 0 {t_on1 + edge} {vddl} {t_off1} {vddl} {t_off1 + edge} 0)
+VHI2   hi2_src  0  pwl(0 0 {t_on2} 0 {t_on2 + edge} {vddl} {t_off2} {vddl} {t_off2 + edge} 0)
+VON    on_src   0  pwl(0 0 {t_on1} 0 {t_on1 + edge} {vddl} {t_off1} {vddl} {t_off1 + edge} 0
++                      {t_on2} 0 {t_on2 + edge} {vddl} {t_off2} {vddl} {t_off2 + edge} 0)
+RLO1   lo1_src  lo_a_in   1k
+RLO2   lo2_src  lo_b_in   1k
+RHI1   hi1_src  hi_b_in   1k
+RHI2   hi2_src  hi_a_in   1k
+RON    on_src   on_in     1k
+RFIX   hi1_src  fix_in    1k
+RVAR   hi2_src  var_in    1k
+
+XB_LO_A  lo_a     lo_a_in  vddl vss  sg13g2_buf_1
+XB_LO_B  lo_b     lo_b_in  vddl vss  sg13g2_buf_1
+XB_HI_A  hi_a     hi_a_in  vddl vss  sg13g2_buf_1
+XB_HI_B  hi_b     hi_b_in  vddl vss  sg13g2_buf_1
+XB_ON0   dac_on0  on_in    vddl vss  sg13g2_buf_1
+XB_ON1   dac_on1  on_in    vddl vss  sg13g2_buf_1
+XB_ON2   dac_on2  on_in    vddl vss  sg13g2_buf_1
+XB_ON3   dac_on3  on_in    vddl vss  sg13g2_buf_1
+XB_ON4   dac_on4  on_in    vddl vss  sg13g2_buf_1
+XB_ON5   dac_on5  on_in    vddl vss  sg13g2_buf_1
+XB_FIX   corr_fix fix_in   vddl vss  sg13g2_buf_1
+XB_VAR   corr_var var_in   vddl vss  sg13g2_buf_1
+
+XLS_LO_A     vddl vddh vss lo_a     off la    la_n   botquil_lshift
+XLS_LO_B     vddl vddh vss lo_b     off lb    lb_n   botquil_lshift
+XLS_HI_A     vddl vddh vss hi_a     off ha_p  ha_n   botquil_lshift
+XLS_HI_B     vddl vddh vss hi_b     off hb_p  hb_n   botquil_lshift
+XLS_DAC_ON0  vddl vddh vss dac_on0  off on0   on0_n  botquil_lshift
+XLS_DAC_ON1  vddl vddh vss dac_on1  off on1   on1_n  botquil_lshift
+XLS_DAC_ON2  vddl vddh vss dac_on2  off on2   on2_n  botquil_lshift
+XLS_DAC_ON3  vddl vddh vss dac_on3  off on3   on3_n  botquil_lshift
+XLS_DAC_ON4  vddl vddh vss dac_on4  off on4   on4_n  botquil_lshift
+XLS_DAC_ON5  vddl vddh vss dac_on5  off on5   on5_n  botquil_lshift
+XLS_FIX      vddl vddh vss corr_fix off fix   fix_n  botquil_lshift
+XLS_VAR      vddl vddh vss corr_var off var   var_n  botquil_lshift
+XSENSE       vddh vddl vss off  botquil_vddl_sense
 
 * ----------------------------------------------------------------------------
 * Sink at code 63 with the correction held at VMID
@@ -65,7 +87,7 @@ RFIX   fix_src  fix  2k
 * the load of IBAMP and the source of VCTRL.
 XBIAS  vddh vss iref vb vcas vmid vrst ibamp ibcor botquil_bias
 XARRAY vss vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
-XCAS   vddh vss b0 b1 b2 b3 b4 b5 sink vcas on on on on on on botquil_dac_cas
+XCAS   vddh vss b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
 XCSINK vddh vss sink vctrl vmid ibcor vcas fix var botquil_csink
 XAMP   vddh vss vmid vctrl vctrl ibamp botquil_erramp
 XCW1   vctrl vss cparasitic C=60f
@@ -75,42 +97,58 @@ XCW4   vb    vss cparasitic C=80f
 XCW5   vcas  vss cparasitic C=60f
 
 * ----------------------------------------------------------------------------
-* Bridge and electrode
+* Bridge, pads and electrode
 * ----------------------------------------------------------------------------
+* The bridge takes the pads' core side (padres), behind their secondary
+* protection, and the electrode their bond pads. Each pad's rails pass a meter
+* of their own, so the charge that the pads take from the electrode is read
+* apart from the sink's. The pad resistors' bodies are on the global sub!,
+* which the kit's netlist does not declare, so it is declared and tied here.
 VMSK   sink_br sink 0
 XDUT   vddh vss ea eb sink_br ha_n hb_n la lb botquil_bridge
-VMEB   eb eb_tissue 0
+
+.global sub!
+VSUB   sub!  vss  0
+XPADA  vss vddl pa_iovss pa_iovdd pad_a ea  sg13g2_IOPadAnalog
+XPADB  vss vddl pb_iovss pb_iovdd pad_b eb  sg13g2_IOPadAnalog
+VPAH   vddh  pa_iovdd  0
+VPAS   vss   pa_iovss  0
+VPBH   vddh  pb_iovdd  0
+VPBS   vss   pb_iovss  0
+
+VMEB   pad_b eb_tissue 0
 RS     eb_tissue e_mid {rs}
 CW     e_mid e_cw 100n
 RW     e_mid e_cw 1meg
-VCW    e_cw ea {drift}
+VCW    e_cw pad_a {drift}
 
-.options method=gear reltol=1e-4 rshunt=1e13 gmin=1e-15
+.options method=gear reltol=1e-5 gmin=1e-15
 .csparam t_on2     = {t_on2}
 .csparam t_open1   = {t_off1 + 5n}
 .csparam t_open2   = {t_off2 + 5n}
 .csparam t_lo2     = {t_lo2}
 .csparam t_stop    = {t_stop}
 
-.control
-* Four nodes a device (drain gate source body, or the pins repeated): 22
-* bridge devices, then the sink's output cascodes
-set terminals = ( ea ha_n vddh xdut.wa  eb hb_n vddh xdut.wb
-+ xdut.wa ea vddh xdut.wa  xdut.wa vddh ea xdut.wa  xdut.wa ha_n vddh xdut.wa
-+ xdut.wb eb vddh xdut.wb  xdut.wb vddh eb xdut.wb  xdut.wb hb_n vddh xdut.wb
-+ xdut.wa vddh vddh vddh  xdut.wb vddh vddh vddh
-+ ea xdut.gla sink_br sink_br  eb xdut.glb sink_br sink_br
-+ xdut.lan la vddh vddh  xdut.lan la vss vss  xdut.gla xdut.lan vddh vddh
-+ xdut.gla xdut.lan sink_br sink_br  xdut.gla la sink_br vddh
-+ xdut.lbn lb vddh vddh  xdut.lbn lb vss vss  xdut.glb xdut.lbn vddh vddh
-+ xdut.glb xdut.lbn sink_br sink_br  xdut.glb lb sink_br vddh
-+ sink xcas.g0 b0 vss  sink xcas.g1 b1 vss  sink xcas.g2 b2 vss  sink xcas.g3 b3 vss
-+ sink xcas.g4 b4 vss  sink xcas.g5 b5 vss  sink xcsink.gc xcsink.outm vss )
+* Without a shunt the open electrode, the wells and SINK start from these
+.nodeset v(ea)={vdd/2} v(eb)={vdd/2} v(pad_a)={vdd/2} v(pad_b)={vdd/2}
+.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd}
 
-save i(vmeb) i(vmsk)
-foreach node $terminals
-  save v($node)
-end
+.control
+save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea)
++ v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n) v(hb_p) v(hi_a) v(hi_b) v(ibcor) v(la) v(la_n) v(lb)
++ v(lb_n) v(lo_a) v(lo_b) v(off) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br)
++ v(var) v(vcas) v(vctrl) v(vddh) v(vddl) v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2)
++ v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0) v(xcas.off1) v(xcas.off2) v(xcas.off3)
++ v(xcas.off4) v(xcas.off5) v(xcsink.d2) v(xcsink.en) v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp)
++ v(xcsink.outm) v(xcsink.s1) v(xcsink.s2) v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db)
++ v(xdut.gla) v(xdut.glb) v(xdut.lan) v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas)
++ v(xls_hi_a.cas_n) v(xls_hi_a.hold) v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.nor_p)
++ v(xls_hi_a.out_b) v(xls_hi_a.outn_b) v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold)
++ v(xls_hi_b.hold_n) v(xls_hi_b.in_n) v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b)
++ v(xls_lo_a.cas) v(xls_lo_a.cas_n) v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n)
++ v(xls_lo_a.nor_p) v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n)
++ v(xls_lo_b.hold) v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.nor_p) v(xls_lo_b.out_b)
++ v(xls_lo_b.outn_b)
 save @n.xdut.xm1.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_pmos[idb] @n.xdut.xm1.nsg13_hv_pmos[isb]
 save @n.xdut.xm6.nsg13_hv_pmos[ids] @n.xdut.xm6.nsg13_hv_pmos[idb] @n.xdut.xm6.nsg13_hv_pmos[isb]
 save @n.xdut.xm2.nsg13_hv_pmos[ids] @n.xdut.xm2.nsg13_hv_pmos[idb] @n.xdut.xm2.nsg13_hv_pmos[isb]
@@ -143,31 +181,30 @@ let second = time ge t_lo2
 let unseen_q = integ(second * (i(vmeb) + i(vmsk)))
 let unseen_pc = 1e12 * unseen_q[length(unseen_q) - 1]
 
-* Largest voltage across two terminals
-let bridge_max_v = 0
-let sink_max_v = 0
-let count = 0
-let device = 0
-foreach node $terminals
-  if count eq 0
-    let top = v($node)
-    let bottom = v($node)
-  else
-    let top = (top + v($node) + abs(top - v($node))) / 2
-    let bottom = (bottom + v($node) - abs(bottom - v($node))) / 2
-  end
-  let count = count + 1
-  if count eq 4
-    let device = device + 1
-    if device le 22
-      let bridge_max_v = max(bridge_max_v, vecmax(top - bottom))
-    else
-      let sink_max_v = max(sink_max_v, vecmax(top - bottom))
-    end
-    let count = 0
-  end
-end
-let device_max_v = max(bridge_max_v, sink_max_v)
+* Charge that each pad takes from the electrode into its rails
+let pad_a_q = integ(-(i(vpah) + i(vpas)))
+let pad_b_q = integ(-(i(vpbh) + i(vpbs)))
+let pad_a_pc = 1e12 * pad_a_q[length(pad_a_q) - 1]
+let pad_b_pc = 1e12 * pad_b_q[length(pad_b_q) - 1]
+let pad_charge_pc = abs(pad_a_pc) + abs(pad_b_pc)
+
+* Device stress, from the post script
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea) v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n)
++ v(hb_p) v(hi_a) v(hi_b) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(lo_a) v(lo_b) v(off) v(on0)
++ v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh) v(vddl)
++ v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0)
++ v(xcas.off1) v(xcas.off2) v(xcas.off3) v(xcas.off4) v(xcas.off5) v(xcsink.d2) v(xcsink.en)
++ v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2)
++ v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan)
++ v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold)
++ v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.nor_p) v(xls_hi_a.out_b) v(xls_hi_a.outn_b)
++ v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n) v(xls_hi_b.in_n)
++ v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b) v(xls_lo_a.cas) v(xls_lo_a.cas_n)
++ v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n) v(xls_lo_a.nor_p) v(xls_lo_a.out_b)
++ v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n) v(xls_lo_b.hold) v(xls_lo_b.hold_n)
++ v(xls_lo_b.in_n) v(xls_lo_b.nor_p) v(xls_lo_b.out_b) v(xls_lo_b.outn_b)
 
 echo "terminal_max_v = $&terminal_max_v"
 echo "offhs_channel_pc = $&offhs_channel_pc"
@@ -175,9 +212,9 @@ echo "offhs_junction_pc = $&offhs_junction_pc"
 echo "offhs_pc = $&offhs_pc"
 echo "offhs_residual_na = $&offhs_residual_na"
 echo "unseen_pc = $&unseen_pc"
-echo "bridge_max_v = $&bridge_max_v"
-echo "sink_max_v = $&sink_max_v"
-echo "device_max_v = $&device_max_v"
+echo "pad_a_pc = $&pad_a_pc"
+echo "pad_b_pc = $&pad_b_pc"
+echo "pad_charge_pc = $&pad_charge_pc"
 .endc
 
 .end
