@@ -12,13 +12,14 @@ XC1  in_n    VSS                 cap_cmim     w=3u   l=3u         ; 14 fF damps 
 * The latch nodes carry their own capacitors. Without them the swing of one node
 * couples through the pmos gate into the other, undriven for a moment, and
 * kicks it about 0.5 V under VSS.
-* XM3 and XM4 hang under cascodes gated by VDDL, so their drains stay under
-* VDDL - Vt and a gate kicked under VSS by the input edge never faces the
-* latch node at VDDH.
+* XM3 and XM4 hang under cascodes gated by VDDH, so their drains stay under
+* about VDDH - 0.9 V and a gate kicked under VSS by the input edge never faces
+* a latch node at VDDH. A cascode gated by VDDL floats its lower node when
+* VDDL is lost, and the falling gate kicked that node 0.2 V under VSS.
 XM3  cas_n   IN      VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; beats XM5 at 1.08 V gate drive
 XM4  cas     in_n    VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; beats XM6 at 1.08 V gate drive
-XM18 hold_n  VDDL    cas_n  VSS  sg13_hv_nmos w=2u   l=0.45u ng=1 ; twice XM3, so the stack still beats XM5
-XM19 hold    VDDL    cas    VSS  sg13_hv_nmos w=2u   l=0.45u ng=1 ; twice XM4, so the stack still beats XM6
+XM18 hold_n  VDDH    cas_n  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; full gate drive, as wide as XM3
+XM19 hold    VDDH    cas    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; full gate drive, as wide as XM4
 XM5  hold_n  hold    VDDH   VDDH sg13_hv_pmos w=0.3u l=2u    ng=1 ; weak so a 1.08 V input flips it
 XM6  hold    hold_n  VDDH   VDDH sg13_hv_pmos w=0.3u l=2u    ng=1 ; weak so a 1.08 V input flips it
 XC2  hold    VSS                 cap_cmim     w=8u   l=8u         ; 96 fF holds the kick to 30 mV
