@@ -137,20 +137,20 @@ VCW    e_cw pad_a {drift}
 
 .control
 save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea)
-+ v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n) v(hb_p) v(hi_a) v(hi_b) v(ibcor) v(la) v(la_n) v(lb)
-+ v(lb_n) v(lo_a) v(lo_b) v(off) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br)
-+ v(var) v(vcas) v(vctrl) v(vddh) v(vddl) v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2)
-+ v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0) v(xcas.off1) v(xcas.off2) v(xcas.off3)
-+ v(xcas.off4) v(xcas.off5) v(xcsink.d2) v(xcsink.en) v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp)
-+ v(xcsink.outm) v(xcsink.s1) v(xcsink.s2) v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db)
-+ v(xdut.gla) v(xdut.glb) v(xdut.lan) v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas)
-+ v(xls_hi_a.cas_n) v(xls_hi_a.hold) v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.nor_p)
-+ v(xls_hi_a.out_b) v(xls_hi_a.outn_b) v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold)
-+ v(xls_hi_b.hold_n) v(xls_hi_b.in_n) v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b)
++ v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n) v(hb_p) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(off)
++ v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh)
++ v(vddl) v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5)
++ v(xcas.off0) v(xcas.off1) v(xcas.off2) v(xcas.off3) v(xcas.off4) v(xcas.off5) v(xcsink.d2)
++ v(xcsink.en) v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2)
++ v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan)
++ v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold)
++ v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.in_r) v(xls_hi_a.nor_p) v(xls_hi_a.out_b)
++ v(xls_hi_a.outn_b) v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n)
++ v(xls_hi_b.in_n) v(xls_hi_b.in_r) v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b)
 + v(xls_lo_a.cas) v(xls_lo_a.cas_n) v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n)
-+ v(xls_lo_a.nor_p) v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n)
-+ v(xls_lo_b.hold) v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.nor_p) v(xls_lo_b.out_b)
-+ v(xls_lo_b.outn_b)
++ v(xls_lo_a.in_r) v(xls_lo_a.nor_p) v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas)
++ v(xls_lo_b.cas_n) v(xls_lo_b.hold) v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.in_r)
++ v(xls_lo_b.nor_p) v(xls_lo_b.out_b) v(xls_lo_b.outn_b)
 save @n.xdut.xm1.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_pmos[idb] @n.xdut.xm1.nsg13_hv_pmos[isb]
 save @n.xdut.xm6.nsg13_hv_pmos[ids] @n.xdut.xm6.nsg13_hv_pmos[idb] @n.xdut.xm6.nsg13_hv_pmos[isb]
 save @n.xdut.xm2.nsg13_hv_pmos[ids] @n.xdut.xm2.nsg13_hv_pmos[idb] @n.xdut.xm2.nsg13_hv_pmos[isb]
@@ -194,19 +194,20 @@ let pad_charge_pc = abs(pad_a_pc) + abs(pad_b_pc)
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea) v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n)
-+ v(hb_p) v(hi_a) v(hi_b) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(lo_a) v(lo_b) v(off) v(on0)
-+ v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh) v(vddl)
-+ v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0)
-+ v(xcas.off1) v(xcas.off2) v(xcas.off3) v(xcas.off4) v(xcas.off5) v(xcsink.d2) v(xcsink.en)
-+ v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2)
-+ v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan)
-+ v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold)
-+ v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.nor_p) v(xls_hi_a.out_b) v(xls_hi_a.outn_b)
-+ v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n) v(xls_hi_b.in_n)
++ v(hb_p) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(off) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5)
++ v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh) v(vddl) v(vmid) v(vss) v(xcas.g0)
++ v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0) v(xcas.off1) v(xcas.off2)
++ v(xcas.off3) v(xcas.off4) v(xcas.off5) v(xcsink.d2) v(xcsink.en) v(xcsink.enn) v(xcsink.gc)
++ v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2) v(xcsink.varn) v(xcsink.vin) v(xdut.da)
++ v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan) v(xdut.lbn) v(xdut.wa) v(xdut.wb)
++ v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold) v(xls_hi_a.hold_n) v(xls_hi_a.in_n)
++ v(xls_hi_a.in_r) v(xls_hi_a.nor_p) v(xls_hi_a.out_b) v(xls_hi_a.outn_b) v(xls_hi_b.cas)
++ v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n) v(xls_hi_b.in_n) v(xls_hi_b.in_r)
 + v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b) v(xls_lo_a.cas) v(xls_lo_a.cas_n)
-+ v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n) v(xls_lo_a.nor_p) v(xls_lo_a.out_b)
-+ v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n) v(xls_lo_b.hold) v(xls_lo_b.hold_n)
-+ v(xls_lo_b.in_n) v(xls_lo_b.nor_p) v(xls_lo_b.out_b) v(xls_lo_b.outn_b)
++ v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n) v(xls_lo_a.in_r) v(xls_lo_a.nor_p)
++ v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n) v(xls_lo_b.hold)
++ v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.in_r) v(xls_lo_b.nor_p) v(xls_lo_b.out_b)
++ v(xls_lo_b.outn_b)
 
 echo "terminal_max_v = $&terminal_max_v"
 echo "offhs_channel_pc = $&offhs_channel_pc"

@@ -144,3 +144,53 @@ def _statement(text, start):
                     return statement
                 statement.append(later)
     raise AssertionError(f"no line starting {start}")
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+def _run_folder(tmp_path, log):
+    (tmp_path / "cells.spice").write_text((CASES / "cells.spice").read_text())
+    (tmp_path / "run.sp").write_text((CASES / "deck.sp").read_text())
+    (tmp_path / "run.log").write_text(log)
+    rows = ["time v(vdd) v(in) v(out) v(xdut.mid)"]
+    rows += [f"{t:.3e} 3.6 1.2 {-0.04 if k == 2 else 0.0} 3.6" for k, t in enumerate([0.0, 1e-6, 2e-6, 3e-6])]
+    (tmp_path / "stress.txt").write_text("\n".join(rows) + "\n")
+
+
+def _post(monkeypatch, tmp_path, capsys):
+    from botquil import stress_post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr("sys.argv", ["stress_post", "--data", "stress.txt", "--stop", "3u", "stress_v=xdut",
+                                     "outer_v=xdut/x2.*"])
+    code = stress_post.main()
+    return code, capsys.readouterr()
+
+
+def test_post_prints_figure_and_device(monkeypatch, tmp_path, capsys):
+    _run_folder(tmp_path, "Note: Dynamic gmin stepping completed\n")
+    code, printed = _post(monkeypatch, tmp_path, capsys)
+    assert code == 0
+    lines = printed.out.splitlines()
+    assert lines[0] == "stress_v = 3.640000"
+    assert lines[1] == "stress_v across xdut.x2.xmn, g above d"
+    assert lines[2] == "outer_v = 3.640000"
+    assert "=" not in lines[1]
+
+
+def test_post_fails_on_a_transient_operating_point(monkeypatch, tmp_path, capsys):
+    _run_folder(tmp_path, "Warning: source stepping failed\nNote: Transient op started\n")
+    code, printed = _post(monkeypatch, tmp_path, capsys)
+    assert code == 1
+    assert printed.out == ""
+    assert "operating point" in printed.err
+
+
+def test_post_fails_on_data_cut_short(monkeypatch, tmp_path, capsys):
+    _run_folder(tmp_path, "")
+    lines = (tmp_path / "stress.txt").read_text().splitlines()
+    (tmp_path / "stress.txt").write_text("\n".join(lines[:-1]) + "\n")
+    code, printed = _post(monkeypatch, tmp_path, capsys)
+    assert code == 1
+    assert printed.out == ""
