@@ -122,9 +122,9 @@ CW     e_mid e_cw 100n
 RW     e_mid e_cw 1meg
 VCW    e_cw pad_a {drift}
 
-* gmin at 1e-14: at 1e-15 the typical run stopped as the first low side closed,
-* and at the default 1e-12 the operating point failed.
-.options method=gear reltol=1e-5 gmin=1e-14
+* gmin at 1e-13: at 1e-15 and 1e-14 the typical run stopped as the first low
+* side closed, and at the default 1e-12 the operating point failed.
+.options method=gear reltol=1e-5 gmin=1e-13
 .csparam t_on2     = {t_on2}
 .csparam t_open1   = {t_off1 + 5n}
 .csparam t_open2   = {t_off2 + 5n}
