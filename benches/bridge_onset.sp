@@ -123,7 +123,9 @@ RW     e_mid e_cw 1meg
 VCW    e_cw pad_a {drift}
 
 * gmin at 1e-13: at 1e-15 and 1e-14 the typical run stopped as the first low
-* side closed, and at the default 1e-12 the operating point failed.
+* side closed, and at the default 1e-12 its operating point failed. At
+* slow_cold_high the operating point fails at 1e-13 and below, and the post
+* script then voids the run.
 .options method=gear reltol=1e-5 gmin=1e-13
 .csparam t_on2     = {t_on2}
 .csparam t_open1   = {t_off1 + 5n}
@@ -131,9 +133,14 @@ VCW    e_cw pad_a {drift}
 .csparam t_lo2     = {t_lo2}
 .csparam t_stop    = {t_stop}
 
-* Without a shunt the open electrode, the wells and SINK start from these
+* Without a shunt the open electrode, the wells, SINK and the open low-side
+* gates start from these, and each shifter from its idle state (input low)
 .nodeset v(ea)={vdd/2} v(eb)={vdd/2} v(pad_a)={vdd/2} v(pad_b)={vdd/2}
-.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd}
+.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd} v(sink)=0.1 v(sink_br)=0.1
+.nodeset v(xdut.gla)=0.1 v(xdut.glb)=0.1 v(xdut.lan)={vdd} v(xdut.lbn)={vdd}
+.nodeset v(xls_lo_a.hold)=0 v(xls_lo_b.hold)=0 v(xls_hi_a.hold)=0 v(xls_hi_b.hold)=0
+.nodeset v(xls_lo_a.hold_n)={vdd} v(xls_lo_b.hold_n)={vdd} v(xls_hi_a.hold_n)={vdd}
+.nodeset v(xls_hi_b.hold_n)={vdd}
 
 .control
 save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea)
