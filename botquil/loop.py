@@ -11,6 +11,7 @@ command bench, or in any folder given the same variables.
     python3 -m botquil.loop [--open-loop] [--offset-mv 200] [--step] [--rs 10] [--pad-pf 10] [--blocks-only]
 """
 import argparse
+import fnmatch
 import os
 import resource
 import shutil
@@ -55,31 +56,27 @@ COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(
            "v(xdut.v1)", "v(xdut.v2)", "i(vpdda)", "i(vpddb)", "i(vpssa)", "i(vpssb)"]
 
 
-def _node(name):
-    return "0" if name == "0" else f"v({name})"
+# The channel's ports as the loop deck connects them
+CHANNEL_PORTS = ["vddh", "vddl", "0", "iref", "ea", "eb", "on0", "on1", "on2", "on3", "on4", "on5", "fix", "var",
+                 "hi_a", "hi_b", "lo_a", "lo_b", "rep_1", "rep_2", "int_rst", "sample", "step", "float", "swap", "clr"]
+
+# Devices of channel_device_stress: the bridge and the sink's output cascodes
+STRESS_SCOPE = ["xdut.xbridge.*", "xdut.xcas.xmc*", "xdut.xcsink.xmc"]
 
 
-def _bridge_side(side, terminal):
-    """Devices of one bridge side: high side, well selection, low side and its gate driver."""
-    well, gate, low, driver, control, high = (f"xdut.xbridge.w{side}", f"xdut.xbridge.gl{side}", f"xdut.l{side}",
-                                              f"xdut.xbridge.l{side}n", f"xdut.h{side}_n", "vddh")
-    sink, diode = "xdut.sink", f"xdut.xbridge.d{side}"
-    return {f"high_{side}": (terminal, control, high, well), f"well_{side}_low": (well, terminal, high, well),
-            f"well_{side}_high": (well, high, terminal, well), f"well_{side}_closed": (well, control, high, well),
-            f"low_{side}": (terminal, gate, sink, sink), f"driver_{side}_pull": (driver, low, high, high),
-            f"driver_{side}_sink": (driver, low, diode, "0"), f"driver_{side}_diode": (diode, diode, "0", "0"),
-            f"gate_{side}_up": (gate, driver, high, high), f"gate_{side}_sink": (gate, driver, sink, sink),
-            f"gate_{side}_follow": (gate, low, sink, high)}
-
-
-# Every device of the bridge and the sink's output devices, drain gate source body
-STRESS_DEVICES = {name: tuple(_node(n) for n in nodes) for name, nodes in {
-    **_bridge_side("a", "ea"), **_bridge_side("b", "eb"),
-    "isolation": ("xdut.sink", "vddh", "0"),
-    **{f"cascode_{bit}": ("xdut.sink", f"xdut.xcas.g{bit}", f"xdut.b{bit}", "0") for bit in range(6)},
-    "correction_cascode": ("xdut.sink", "xdut.xcsink.gc", "xdut.xcsink.outm", "0"),
-}.items()}
-STRESS_COLUMNS = sorted({node for nodes in STRESS_DEVICES.values() for node in nodes if node != "0"} - set(COLUMNS))
+def stress_devices(setting):
+    """Drain, gate, source and bulk of every device in STRESS_SCOPE, from the netlists simulated."""
+    netlists = [setting.netlist, ROOT / "spice/botquil.spice"]
+    ports = stress.read_subcircuits(netlists)[0]["botquil"]["ports"]
+    if len(ports) != len(CHANNEL_PORTS):
+        raise ValueError(f"botquil has {len(ports)} ports, the loop deck connects {len(CHANNEL_PORTS)}")
+    every = stress.mos_devices(netlists, "botquil", "xdut", dict(zip(ports, CHANNEL_PORTS)))
+    chosen = {name: nodes for name, nodes in every.items()
+              if any(fnmatch.fnmatch(name, pattern) for pattern in STRESS_SCOPE)}
+    for pattern in STRESS_SCOPE:
+        if not any(fnmatch.fnmatch(name, pattern) for name in chosen):
+            raise ValueError(f"no device of the channel matches {pattern}")
+    return chosen
 
 
 def stage_cosim(setting):
@@ -112,7 +109,7 @@ def code_sources(setting, code, step_code=None, step_at=None):
     return lines
 
 
-def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_PF, code=63, step=None):
+def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pad_pf=PAD_PF, code=63, step=None):
     """The whole channel with its sequencer, clock, pads, electrode and start state.
 
     step is (code, time) for a code change inside the run."""
@@ -198,12 +195,12 @@ def channel_body(setting, edges, figures, start, loop_enable, rs=RS, pad_pf=PAD_
         ".control",
         "set num_threads=1",
         "optran 1 1 1 0 1u 0",
-        "save " + " ".join(COLUMNS + STRESS_COLUMNS),
+        "save " + " ".join(columns),
         "run",
         "rusage totiter accept",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata channel.txt " + " ".join(COLUMNS + STRESS_COLUMNS),
+        "wrdata channel.txt " + " ".join(columns),
         "echo botquil_run_complete",
         ".endc",
     ]
@@ -233,7 +230,14 @@ def pad_figures(data, starts):
             "pad_charge_pc": (abs(charges["a"]) + abs(charges["b"])) * 1e12}
 
 
-def measure(data, edges, prediction, start):
+def device_stress(data, devices):
+    """Largest device voltage, printed with its device and terminal pair."""
+    volts, device, pair = stress.largest_device_voltage(data, devices)
+    print(f"largest device voltage across {device}, {pair[0]} above {pair[1]}")
+    return volts
+
+
+def measure(data, edges, prediction, start, devices):
     """Figures of the channel run against the model's run from the same start."""
     starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
     figures = residual.loop_figures(data["time"], data["i(vmeb)"], starts)
@@ -254,8 +258,7 @@ def measure(data, edges, prediction, start):
     figures["supply_ua"] = (supply - stimulation) * 1e6
     figures["terminal_max_v"] = float(max(data["v(ea)"].max(), data["v(eb)"].max()))
     figures["terminal_min_v"] = float(min(data["v(ea)"].min(), data["v(eb)"].min()))
-    figures["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
-    print(f"largest device voltage across {worst}")
+    figures["device_max_v"] = device_stress(data, devices)
     figures["state_a_mv"] = first * 1e3
     figures["state_b_mv"] = second * 1e3
     if start != first:
@@ -342,25 +345,26 @@ def main():
             prediction = predict(loop_model, setting.skew, options.offset_mv * 1e-3, not options.open_loop)
             step, code = None, 63
         start = prediction.get("start", 0.0)
-        body, stop = channel_body(setting, edges, figures, start, not options.open_loop, options.rs,
+        devices = stress_devices(setting)
+        columns = COLUMNS + [vector for vector in stress.vectors(devices) if vector not in COLUMNS]
+        body, stop = channel_body(setting, edges, figures, start, not options.open_loop, columns, options.rs,
                                   options.pad_pf, code, step)
         stage_cosim(setting)
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
         ngspice.figures(log, [])
-        data = ngspice.table(setting.folder / "channel.txt", COLUMNS + STRESS_COLUMNS, stop)
+        data = ngspice.table(setting.folder / "channel.txt", columns, stop)
         if options.open_loop:
             starts = [edges[k * clock.PERIOD_CYCLES] for k in range(PERIODS + 1)]
             result = residual.loop_figures(data["time"], data["i(vmeb)"], starts) | pad_figures(data, starts)
-            result["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
+            result["device_max_v"] = device_stress(data, devices)
         elif options.step:
             result = measure_step(data, edges, prediction)
-            result["device_max_v"], worst = stress.largest_device_voltage(data, STRESS_DEVICES)
-            print(f"largest device voltage across {worst}")
+            result["device_max_v"] = device_stress(data, devices)
         else:
-            result = measure(data, edges, prediction, start)
+            result = measure(data, edges, prediction, start, devices)
         result["channel_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
-    except (ngspice.SimulationError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, stress.NetlistError, ValueError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     if options.open_loop:
