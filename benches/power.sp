@@ -73,10 +73,11 @@ CW     e_mid  ea_pad  100n
 RW     e_mid  ea_pad  1meg
 
 * With the default reltol and trtol the time step runs at its 2 us limit into
-* the sense edge, and Newton then fails at any step after it. A failed
-* operating point ends the run, instead of ngspice's fallback to a transient
-* one.
-.options method=gear gmin=1e-15 reltol=1e-4 trtol=1
+* the sense edge, and Newton then fails at any step after it. With trtol = 1
+* the pads' diodes stop the fast corner's time step as VDDH comes up, so
+* trtol is 3. A failed operating point ends the run, instead of ngspice's
+* fallback to a transient one.
+.options method=gear gmin=1e-15 reltol=1e-4 trtol=3
 .csparam high_level={vdd}
 
 .control

@@ -447,3 +447,131 @@ Cause
 Fix
    The bench carries rshunt = 1e13 Ohm, as the loop bench does. The figure at
    ss_bcs is 0.002 %.
+
+26. Bridge leakage read from a failed operating point
+-----------------------------------------------------
+
+Symptom
+   The bridge bench at slow printed 4.9e-6 nA of open leakage while 375 nA
+   flowed into the open bridge's terminal source (signoff sim of the bridge
+   bench, slow).
+
+Cause
+   Newton, gmin and source stepping all failed, and ngspice went on from a
+   transient operating point that left the drivers' diode nodes and the
+   wells where it stopped. The second solve, after the alter to the anodic
+   phase, started from there. The figure added three device currents and
+   missed the rest.
+
+Fix
+   Both phases and the open bridge share one operating point with nodesets
+   on the diode nodes and wells, 1000 Newton iterations and a 10 MOhm load
+   across each ideal load current, and the transient fallback is refused
+   (``optran 1 1 1 0 1u 0``). The figure is the terminal current itself:
+   4.4e-7 nA at slow, 0.016 nA at fast, 0.035 nA at fast_hot_low (signoff sim).
+
+27. Loop with pads: no operating point, then no time step
+---------------------------------------------------------
+
+Symptom
+   With the kit's pads on EA and EB and no shunt, the loop deck at typical
+   failed gmin and source stepping. With the terminals started at 1.2 V it
+   stopped at 262 us, at the end of the first phase, with "timestep too
+   small" at a pad's iovss ammeter.
+
+Cause
+   The pads' resistors have their bodies on ``sub!``, which the pad library
+   does not declare global, so every body floated. With that mended, the
+   open electrode's common level is held by junctions alone. At a phase's end
+   the terminal holds only junction capacitance.
+
+Fix
+   ``.global sub!`` tied to VSS, the terminals started at 1.2 V by ``.ic``
+   (the level that the open bridge's leakage holds them at without pads) and
+   10 pF of bond pad and lead on each terminal in every loop run. Typical,
+   skew +1: residual 3.567 nA against 3.557 nA without pads (signoff sim).
+
+28. Event clock sent the sequencer back in time
+-----------------------------------------------
+
+Symptom
+   With the clock from a digital source the loop stopped at 522 us:
+   "time reversal (0.000522002499->0.0005216733607) in Icarus Shim VPI".
+
+Cause
+   ngspice cut a time step to a clock event and ran the co-simulated
+   sequencer there, then rejected the step and went back 0.33 us. Icarus
+   cannot step back.
+
+Fix
+   A flat voltage source with a corner at every clock event makes ngspice land
+   a time point on each event. Idle cycles take 16 time points instead of 54
+   with the analog clock (one period at typical, hand run).
+
+29. Compliance bench without a time step at fast
+------------------------------------------------
+
+Symptom
+   With the pads, the compliance bench at fast stopped with "timestep too
+   small" at 1.02 us, as the low side closes, and at typical with 10 pF of
+   lead it did not get past the operating point.
+
+Cause
+   Both electrodes started at VSS by ``.ic`` and floated until the low side
+   closed, which pulled the terminal into the pad's diodes in a few
+   nanoseconds.
+
+Fix
+   The open electrodes start at 1.2 V, as in the loop bench, without lead
+   capacitance. fs_error_pct 0.0065 % at slow (signoff sim).
+
+30. Power bench stopped as VDDH came up at fast
+-----------------------------------------------
+
+Symptom
+   With the pads, the power bench at fast stopped with "timestep too small"
+   at 5.8 us, while VDDH ramps (1.4 us without the lead capacitance).
+
+Cause
+   With trtol = 1 the truncation error of the pads' diodes, charged through
+   their junction capacitance by the supply ramp, drove the step to its
+   floor.
+
+Fix
+   trtol = 3, because the default trtol runs into the sense edge at 2 us
+   steps.
+
+31. Phase-margin and noise benches singular without a shunt
+-----------------------------------------------------------
+
+Symptom
+   Without rshunt, integ_pm and correction_noise lost their operating point
+   in the hold and follower configurations, and ngspice went on from a
+   transient operating point.
+
+Cause
+   In hold, Cs floats on switch junctions alone. While CF_FLOAT opens Cf,
+   both Cf plates float too.
+
+Fix
+   Hold and follower park Cs on the integrators through SAMPLE, behind the
+   open step switches, and the follower is the one that HOLD_CLR makes,
+   which keeps Cf across it, so SUM and OUT see the same devices. The
+   transient fallback is refused. Worst margin 86.9 degrees at typical,
+   71.1 at fast and 89.7 at slow, and the Miller fault still falls to 26.2
+   degrees at fast (signoff sim).
+
+32. Pad cell unknown to signoff
+-------------------------------
+
+Symptom
+   A plain deck with sg13g2_IOPadAnalog stopped before simulation: "the
+   schematic of sg13g2_IOPadAnalog has no .subckt sg13g2_IOPadAnalog".
+
+Cause
+   signoff takes every cell named sg13g2_* for a kit cell and looks it up in
+   the kit's standard-cell netlists only, not in the I/O library.
+
+Fix
+   Each configuration names the pad as a [[cell]] with the kit's I/O netlist
+   as its schematic.
