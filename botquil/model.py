@@ -15,26 +15,36 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, clock, icarus, ngspice
+from . import bench, icarus, ngspice
 
 ROOT = bench.ROOT
 SOURCES = [ROOT / "rtl/botquil_seq.sv", ROOT / "model/botquil_loop_model.sv", ROOT / "model/botquil_model_tb.sv"]
 PAIR_SECONDS = 4e-3
 PHASE = 200e-6
 
-BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "r_dac", "rep_fix", "c1", "c2", "v_reset", "v_int"]
-SCINT_FIGURES = ["scint_a", "scint_e_mv", "scint_rho"]
-AMP_FIGURES = ["a0", "a0_db", "vos_mv"]
 SKEWS = (-1, 0, 1)
+BITS = range(6)
 
 # Runs of the model bench, in periods from reset
 SETTLE_PERIODS = 40
 DRIFT_PERIODS = 1000
-STEP_LOW, STEP_HIGH = 10, 63
-STEP_PERIOD = 31                 # first period at code 63
+STEP_LOW, STEP_HIGH, STEP_DOWN = 10, 63, 1
+STEP_PERIOD = 31                 # first period at the new code
 STEP_WINDOW = (7, 10)            # periods after the step that are judged
 GAP_PERIOD = 31
 OPEN_PERIODS = 10
+
+# model_dc: states of its transient, each read at its end
+STATE_TIME = 20e-6
+STATE_CODES = [63, 63, 31, 15, 7, 3, 1, 0, 2, 10, 63]
+CHECK_CODE = 10
+
+# model_sc: cycle, reading times and the times Cf is in the loop around each step
+CYCLE = 20e-6
+SC_FIRST, SC_SHORT = 32 * CYCLE, 8 * CYCLE
+SC_READS = [24.5 * CYCLE] + [SC_FIRST + k * SC_SHORT + 0.5 * CYCLE for k in range(4)]
+SC_BEFORE_FLOAT = 3.5 * CYCLE    # read to FLOAT
+SC_AFTER_FLOAT = 1.5 * CYCLE     # end of FLOAT to the next read
 
 
 @dataclass
@@ -51,17 +61,87 @@ class Record:
 # Block benches
 # ----------------------------------------------------------------------------
 
-def correction_table(log):
-    """Points of the correction characteristic from the block bench log."""
-    count = int(ngspice.figures(log, ["corr_points"])["corr_points"])
-    if count < 2:
-        raise ngspice.SimulationError("the correction table has fewer than two points")
-    names = [f"corr_{kind}_{k}" for k in range(count) for kind in ("v", "i", "rep")]
-    found = ngspice.figures(log, names)
-    table = {kind: np.array([found[f"corr_{kind}_{k}"] for k in range(count)]) for kind in ("v", "i", "rep")}
-    if np.any(np.diff(table["v"]) <= 0):
-        raise ngspice.SimulationError("the correction table's v does not rise")
-    return table
+def deck_body(name, **values):
+    """A deck of benches/ for a command bench: no title line, $ROOT filled in."""
+    body = bench.bench_body(ROOT / f"benches/{name}.sp").replace("$ROOT", str(ROOT))
+    return bench.with_params(body, **values) if values else body
+
+
+def read_states(path):
+    """Sink and replica currents at the end of each model_dc state."""
+    columns = ["v(xdut.vmid)", "v(xdut.vrst)", "i(VEA)", "i(VP1)", "i(VP2)"]
+    data = ngspice.table(path, columns, len(STATE_CODES) * STATE_TIME)
+    reads = [(k + 1) * STATE_TIME - 0.1e-6 for k in range(len(STATE_CODES))]
+    pick = {name: np.interp(reads, data["time"], data[name]) for name in columns}
+    return {"vmid": pick["v(xdut.vmid)"], "v_reset": pick["v(xdut.vrst)"], "sink": -pick["i(VEA)"],
+            "rep_1": pick["i(VP1)"], "rep_2": pick["i(VP2)"]}
+
+
+def bit_figures(states):
+    """Sink current and copy ratio of each bit, from codes that drop one bit at a time.
+
+    The replica's 1:25 mirror does not add its bits exactly at low codes, so
+    each bit is taken as the step between two codes that differ in it alone."""
+    index = {code: k for k, code in reversed(list(enumerate(STATE_CODES[:8])))}
+    chain = [63, 31, 15, 7, 3, 1, 0]
+    figures = {}
+    for bit, (upper, lower) in zip(reversed(BITS), zip(chain, chain[1:])):
+        sink = states["sink"][index[upper]] - states["sink"][index[lower]]
+        copy = states["rep_1"][index[upper]] - states["rep_1"][index[lower]]
+        if sink <= 0 or copy <= 0:
+            raise ngspice.SimulationError(f"bit {bit} adds no current (sink {sink:.3g} A, replica {copy:.3g} A)")
+        figures[f"i_bit{bit}"] = float(sink)
+        figures[f"r_bit{bit}"] = float(sink / copy)
+    return figures
+
+
+def read_sweep(path, names):
+    """Columns of a DC sweep's wrdata file, in either direction of the sweep."""
+    path = Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"no data file {path.name}")
+    lines = path.read_text().splitlines()
+    header = lines[0].split() if lines else []
+    if len(lines) < 3 or any(name not in header for name in names):
+        raise ngspice.SimulationError(f"{path.name} lacks data or columns")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise ngspice.SimulationError(f"{path.name} is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path.name} is damaged")
+    return {"sweep": data[:, 0], **{name: data[:, header.index(name)] for name in names}}
+
+
+def correction_table(folder, i_dac, rep_dac):
+    """The correction characteristic with the amplifier driving VCTRL.
+
+    Points where the amplifier no longer follows its set voltage repeat v and
+    are dropped, so the table ends at the amplifier's swing."""
+    columns = ["v(xdut.vmid)", "v(xdut.vctrl)", "v(xdut.sum)", "i(VEA)", "i(VP2)"]
+    up, down = (read_sweep(Path(folder) / f"model_dc_{name}.txt", columns) for name in ("up", "down"))
+    for sweep, sign in ((up, 1), (down, -1)):
+        if abs(sweep["sweep"][0]) > 1e-9 or sign * sweep["sweep"][-1] < 1.0:
+            raise ngspice.SimulationError("a correction sweep does not run from VSET = 0 to its end")
+    data = {name: np.concatenate([down[name][:0:-1], up[name]]) for name in ["sweep", *columns]}
+    v = data["v(xdut.vctrl)"] - data["v(xdut.vmid)"]
+    keep = [0]
+    for k in range(1, len(v)):
+        if v[k] > v[keep[-1]] + 1e-3:
+            keep.append(k)
+    table = {"v": v[keep], "i": -data["i(VEA)"][keep] - i_dac, "rep": data["i(VP2)"][keep] - rep_dac}
+    if len(table["v"]) < 5 or table["v"][0] > -0.3 or table["v"][-1] < 0.3:
+        raise ngspice.SimulationError("the amplifier does not drive VCTRL over the correction's range")
+
+    # gain and offset from the sweep points at VSET -0.1, 0 and +0.1 V
+    centre = len(down["sweep"]) - 1
+    error = data["v(xdut.sum)"] - data["v(xdut.vmid)"]
+    gain = -(v[centre + 1] - v[centre - 1]) / (error[centre + 1] - error[centre - 1])
+    if not gain > 0:
+        raise ngspice.SimulationError(f"the amplifier's gain is {gain:.3g}")
+    amplifier = {"a0": float(gain), "a0_db": float(20 * np.log10(gain)),
+                 "vos_mv": float((error[centre] + v[centre] / gain) * 1e3)}
+    return table, amplifier
 
 
 def slope_at_zero(v, values, half=0.1):
@@ -69,11 +149,54 @@ def slope_at_zero(v, values, half=0.1):
     return float((np.interp(half, v, values) - np.interp(-half, v, values)) / (2 * half))
 
 
+def sc_figures(path):
+    """a, e, rho and the droop of the held state from model_sc.
+
+    The fit is -v(k+1) = rho v(k) + rho a d(k) + rho e', over the four steps.
+    The droop is taken from the hold at the end, and e' holds it for the time
+    Cf is in the loop around each step, which the model adds itself."""
+    columns = ["v(xdut.vctrl)", "v(xdut.vmid)", "v(xdut.v1)", "v(xdut.v2)"]
+    data = ngspice.table(path, columns, SC_READS[-1] + 100e-6)
+    time = data["time"]
+    state = data["v(xdut.vctrl)"] - data["v(xdut.vmid)"]
+    v = np.interp(SC_READS, time, state)
+    d = np.interp(SC_READS, time, data["v(xdut.v1)"] - data["v(xdut.v2)"])
+    rows = np.column_stack([v[:-1], d[:-1], np.ones(len(v) - 1)])
+    solution, *_ = np.linalg.lstsq(rows, -v[1:], rcond=None)
+    rho, a, e_fit = solution[0], solution[1] / solution[0], solution[2] / solution[0]
+
+    hold = time > SC_READS[-1] + CYCLE
+    if np.count_nonzero(hold) < 10:
+        raise ngspice.SimulationError("model_sc holds too few points after its last step")
+    droop = float(np.polyfit(time[hold], state[hold], 1)[0])
+    e = e_fit - droop * SC_BEFORE_FLOAT + droop * SC_AFTER_FLOAT / rho
+    fit_error = float(np.max(np.abs(rows @ solution + v[1:])))
+    return {"scint_a": float(a), "scint_e_mv": float(e * 1e3), "scint_rho": float(rho), "droop": droop,
+            "sc_fit_mv": fit_error * 1e3, "sc_d_mv": float(d[0] * 1e3)}
+
+
 def block_figures(setting):
-    """Every figure of the model's parameter file, from the block benches."""
-    log = bench.run_deck(setting, "model_blocks", "model blocks", bench.bench_body(ROOT / "benches/model_blocks.sp"), 10)
-    figures = ngspice.figures(log, BLOCK_FIGURES)
-    table = correction_table(log)
+    """Every figure of the model's parameter file, from the channel's own netlist."""
+    log = bench.run_deck(setting, "model_dc", "model dc", deck_body("model_dc"), 10)
+    figures = ngspice.figures(log, ["c1", "c2"])
+    states = read_states(setting.folder / "model_dc_states.txt")
+    figures |= bit_figures(states)
+    figures["vmid"] = float(states["vmid"][0])
+    figures["v_reset"] = float(states["v_reset"][0])
+    figures["i_dac"] = float(states["sink"][0])
+    figures["r_dac"] = float(states["sink"][0] / states["rep_1"][0])
+    figures["i_fix"] = float(states["sink"][1] - states["sink"][0])
+    figures["rep_fix"] = float(states["rep_1"][1] - states["rep_1"][0])
+    figures["v_int"] = figures["v_reset"] + float(states["rep_1"][1]) * PHASE / figures["c1"]
+    check = STATE_CODES.index(CHECK_CODE)
+    figures["r_code10"] = float(states["sink"][check] / states["rep_1"][check])
+    bits = [bit for bit in BITS if CHECK_CODE >> bit & 1]
+    figures["r_code10_model"] = (sum(figures[f"i_bit{bit}"] for bit in bits)
+                                 / sum(figures[f"i_bit{bit}"] / figures[f"r_bit{bit}"] for bit in bits))
+
+    table, amplifier = correction_table(setting.folder, figures["i_dac"],
+                                        float(states["rep_2"][-1]))
+    figures |= amplifier
     figures["g"] = slope_at_zero(table["v"], table["i"])
     rep_slope = slope_at_zero(table["v"], table["rep"])
     if rep_slope == 0:
@@ -81,14 +204,9 @@ def block_figures(setting):
     figures["r_cor"] = figures["g"] / rep_slope
     figures["i_var0"] = float(np.interp(0.0, table["v"], table["i"]))
 
-    # the SC integrator at the channel's VMID and integrator level, whole periods
-    scint = bench.with_params(bench.bench_body(ROOT / "benches/scint_block.sp"),
-                              cycles=clock.PERIOD_CYCLES, vmidv=figures["vmid"], vcm=figures["v_int"])
-    log = bench.run_deck(setting, "scint_block", "scint block", scint, 15)
-    figures |= ngspice.figures(log, SCINT_FIGURES)
-
-    log = bench.run_deck(setting, "erramp_dc", "erramp dc", bench.bench_body(ROOT / "benches/erramp_dc.sp"), 5)
-    figures |= ngspice.figures(log, AMP_FIGURES)
+    log = bench.run_deck(setting, "model_sc", "model sc", deck_body("model_sc"), 15)
+    ngspice.figures(log, [])
+    figures |= sc_figures(setting.folder / "model_sc.txt")
     figures["loop_gain"] = loop_gain(figures)
     return figures, table
 
@@ -100,10 +218,12 @@ def loop_gain(figures):
 
 def write_parameters(figures, table, path):
     """The model's parameter file: one figure a line, SI units."""
-    values = {"i_dac": figures["i_dac"], "i_fix": figures["i_fix"], "r_dac": figures["r_dac"],
-              "rep_fix": figures["rep_fix"], "c1": figures["c1"], "c2": figures["c2"],
+    values = {**{f"i_bit{bit}": figures[f"i_bit{bit}"] for bit in BITS},
+              **{f"r_bit{bit}": figures[f"r_bit{bit}"] for bit in BITS},
+              "i_fix": figures["i_fix"], "rep_fix": figures["rep_fix"], "c1": figures["c1"], "c2": figures["c2"],
               "v_reset": figures["v_reset"], "a": figures["scint_a"], "e": figures["scint_e_mv"] * 1e-3,
-              "rho": figures["scint_rho"], "a0": figures["a0"], "vos": figures["vos_mv"] * 1e-3}
+              "rho": figures["scint_rho"], "a0": figures["a0"], "vos": figures["vos_mv"] * 1e-3,
+              "droop": figures["droop"]}
     lines = [f"{name} {value:.9e}" for name, value in values.items()]
     lines.append(f"corr_points {len(table['v'])}")
     lines.append("corr_v " + " ".join(f"{value:.9e}" for value in table["v"]))
@@ -228,15 +348,28 @@ def bench_figures(model):
         steps.append(window_residual(records, first, last))
     result["step_residual_na"] = abs(worst(steps)) * 1e9
 
+    # first pair at the new code, up from 10 and down to 1
+    firsts = []
+    for low, high in ((STEP_LOW, STEP_HIGH), (STEP_HIGH, STEP_DOWN)):
+        for skew in (-1, 1):
+            records = model.run(f"first_{low}_{high}_{skew:+d}", periods=STEP_PERIOD + 2, code=low,
+                                step_period=STEP_PERIOD, step_code=high, skew=skew)
+            firsts.append(pair_residuals(records)[STEP_PERIOD])
+    result["step_first_na"] = abs(worst(firsts)) * 1e9
+    result["step_first_signed_na"] = worst(firsts) * 1e9
+
     opens = [settled_residual(model.run(f"open_{skew:+d}", periods=OPEN_PERIODS, skew=skew, loop_en=0))
              for skew in SKEWS]
     result["open_residual_na"] = abs(worst(opens)) * 1e9
 
-    gaps = []
+    # the first pair after the gap holds the first two pulses after it
+    gaps, settled = [], []
     for skew in (-1, 1):
         records = model.run(f"gap_{skew:+d}", periods=GAP_PERIOD + 3, skew=skew, gap_period=GAP_PERIOD)
         gaps.append(pair_residuals(records)[GAP_PERIOD + 1])
+        settled.append(pair_residuals(records)[GAP_PERIOD - 2])
     result["gap_residual_na"] = abs(worst(gaps)) * 1e9
+    result["gap_shift_na"] = max(abs(gap - before) for gap, before in zip(gaps, settled)) * 1e9
 
     result["state_a_mv"], result["state_b_mv"] = (value * 1e3 for value in states[key])
     return result, states
@@ -256,11 +389,16 @@ def main():
     parameters = {
         "i_dac_ua": figures["i_dac"] * 1e6, "i_fix_ua": figures["i_fix"] * 1e6, "g_ua_per_v": figures["g"] * 1e6,
         "corr_low_ua": table["i"][0] * 1e6, "corr_high_ua": table["i"][-1] * 1e6,
+        "corr_v_low": table["v"][0], "corr_v_high": table["v"][-1],
         "r_dac": figures["r_dac"], "r_cor": figures["r_cor"],
+        **{f"r_bit{bit}": figures[f"r_bit{bit}"] for bit in BITS},
+        "r_code10": figures["r_code10"], "r_code10_model": figures["r_code10_model"],
         "copy_offset_na": (figures["rep_fix"] - float(np.interp(0.0, table["v"], table["rep"]))) * 1e9,
         "c1_pf": figures["c1"] * 1e12,
         "c2_pf": figures["c2"] * 1e12, "c_mismatch_pct": (figures["c2"] / figures["c1"] - 1) * 100,
+        "v_int": figures["v_int"], "sc_d_mv": figures["sc_d_mv"], "sc_fit_mv": figures["sc_fit_mv"],
         "a": figures["scint_a"], "e_mv": figures["scint_e_mv"], "rho": figures["scint_rho"],
+        "droop_mv_per_s": figures["droop"] * 1e3,
         "a0_db": figures["a0_db"], "vos_mv": figures["vos_mv"], "loop_gain": figures["loop_gain"],
         "corr_a_ua": float(np.interp(state_a, table["v"], table["i"])) * 1e6,
         "corr_b_ua": float(np.interp(state_b, table["v"], table["i"])) * 1e6,

@@ -8,11 +8,12 @@
 v is VCTRL - VMID in the second phase of period k. The integrators hold the
 replica's copy of the sink charge of each phase,
 
-    V1 - V2 = k_dac * (Q1 - Q2(v=0)) - k_cor * g * T2 * v
+    V1 - V2 = k_dac * Q1 - k_dac2 * Q2(v=0) - k_cor * g * T2 * v
 
-where k_dac converts sink charge to integrator volts and k_cor is the same
-for a change of the correction current. The settled orbit alternates between
-A (cathodic-first periods) and B.
+where k_dac and k_dac2 convert sink charge to volts on C1 and C2 and k_cor
+is the same for a change of the correction current. The settled orbit
+alternates between A (cathodic-first periods) and B. In open loop the
+amplifier follows VMID, so v is held at v_open.
 """
 from dataclasses import dataclass
 
@@ -35,6 +36,12 @@ class Blocks:
     a: float         # SC step gain, with its sign
     e: float         # SC constant error per period, V
     rho: float       # state gain per period
+    k_dac2: float = None   # as k_dac on C2, k_dac when not given
+    v_open: float = 0.0    # v held in open loop, V
+
+    def __post_init__(self):
+        if self.k_dac2 is None:
+            self.k_dac2 = self.k_dac
 
 
 def phase_widths(skew, cathodic_first):
@@ -46,7 +53,7 @@ def phase_widths(skew, cathodic_first):
 
 def _terms(blocks, skew, cathodic_first):
     t1, t2 = phase_widths(skew, cathodic_first)
-    alpha = blocks.k_dac * ((blocks.i_dac + blocks.i_fix) * t1 - (blocks.i_dac + blocks.i_var0) * t2)
+    alpha = blocks.k_dac * (blocks.i_dac + blocks.i_fix) * t1 - blocks.k_dac2 * (blocks.i_dac + blocks.i_var0) * t2
     beta = blocks.k_cor * blocks.g * t2
     return alpha, beta
 
@@ -91,6 +98,5 @@ def pair_residual(blocks, skew):
 
 
 def open_loop_residual(blocks, skew):
-    """Residual with the correction held at its first-phase value in both phases."""
-    frozen = Blocks(**{**blocks.__dict__, "g": 0.0, "i_var0": blocks.i_fix})
-    return (net_charge(frozen, 0.0, skew, True) + net_charge(frozen, 0.0, skew, False)) / PAIR_SECONDS
+    """Residual with the correction held at v_open in the second phase."""
+    return (net_charge(blocks, blocks.v_open, skew, True) + net_charge(blocks, blocks.v_open, skew, False)) / PAIR_SECONDS

@@ -36,13 +36,13 @@ module botquil_loop_model (
   // --------------------------------------------------------------------------
   // Block figures
   // --------------------------------------------------------------------------
-  real i_dac;                        // DAC sink at code 63, A
+  real i_bit [0:5];                  // DAC sink of each bit, A
+  real r_bit [0:5];                  // replica copy ratio of each bit
   real i_fix;                        // correction in the first phase, A
   real corr_v [0:TABLE_POINTS-1];    // correction characteristic: v, V
   real corr_i [0:TABLE_POINTS-1];    // sink current, A
   real corr_rep [0:TABLE_POINTS-1];  // and the replica's copy of it, A
   int  corr_points;
-  real r_dac;                        // replica copy ratio of the DAC bits
   real rep_fix;                      // replica copy of the first-phase correction, A
   real c1, c2;                       // integrator capacitance, F
   real v_reset;                      // integrator reset level, V
@@ -51,18 +51,33 @@ module botquil_loop_model (
   real rho;                          // state gain of the Cf reversal
   real a0;                           // amplifier DC gain
   real vos;                          // amplifier offset, follower output minus VMID, V
+  real droop;                        // drift of the held state while Cf is in the loop, V/s
 
   // --------------------------------------------------------------------------
   // Parameter file
   // --------------------------------------------------------------------------
   // One "name value" line a figure, and "corr_v", "corr_i" and "corr_rep"
-  // followed by corr_points values each. Lines from "#" are comments. A missing or
-  // unknown name stops the run.
+  // followed by corr_points values each. Lines from "#" are comments. A
+  // missing, repeated or unknown name, or a value outside its plausible
+  // range, stops the run.
+  localparam int FIGURES = 30;
+
   string path;
-  int    seen;
+  bit    seen [0:FIGURES-1];
+
+  task automatic mark(input int index, input string name);
+    if (seen[index])
+      $fatal(1, "model: %s given twice in %s", name, path);
+    seen[index] = 1'b1;
+  endtask
+
+  task automatic check(input string name, input real value, input real low, input real high);
+    if (!(value >= low && value <= high))
+      $fatal(1, "model: %s = %g in %s is outside %g to %g", name, value, path, low, high);
+  endtask
 
   task automatic read_figures();
-    int    file, count, k;
+    int    file, count, k, index;
     string name;
     real   value;
     if (!$value$plusargs("model_params=%s", path))
@@ -70,16 +85,20 @@ module botquil_loop_model (
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "model: cannot open %s", path);
-    seen = 0;
+    for (k = 0; k < FIGURES; k++) seen[k] = 1'b0;
+    corr_points = 0;
     while ($fscanf(file, "%s", name) == 1) begin
       if (name.substr(0, 0) == "#") begin
         count = $fgets(name, file);
       end else if (name == "corr_points") begin
+        mark(0, name);
         count = $fscanf(file, "%d", corr_points);
         if (count != 1 || corr_points < 2 || corr_points > TABLE_POINTS)
           $fatal(1, "model: bad corr_points in %s", path);
-        seen = seen | (1 << 0);
       end else if (name == "corr_v" || name == "corr_i" || name == "corr_rep") begin
+        if (corr_points == 0)
+          $fatal(1, "model: %s before corr_points in %s", name, path);
+        mark((name == "corr_v") ? 1 : (name == "corr_i") ? 2 : 3, name);
         for (k = 0; k < corr_points; k++) begin
           if ($fscanf(file, "%f", value) != 1)
             $fatal(1, "model: short %s table in %s", name, path);
@@ -87,29 +106,57 @@ module botquil_loop_model (
           else if (name == "corr_i") corr_i[k]   = value;
           else                       corr_rep[k] = value;
         end
-        seen = seen | ((name == "corr_v") ? (1 << 1) : (name == "corr_i") ? (1 << 2) : (1 << 15));
       end else begin
         if ($fscanf(file, "%f", value) != 1)
           $fatal(1, "model: no value for %s in %s", name, path);
         // Icarus compares strings in if, not in case
-        if      (name == "i_dac"  ) begin i_dac   = value; seen = seen | (1 <<  3); end
-        else if (name == "i_fix"  ) begin i_fix   = value; seen = seen | (1 <<  4); end
-        else if (name == "r_dac"  ) begin r_dac   = value; seen = seen | (1 <<  5); end
-        else if (name == "rep_fix") begin rep_fix = value; seen = seen | (1 <<  6); end
-        else if (name == "c1"     ) begin c1      = value; seen = seen | (1 <<  7); end
-        else if (name == "c2"     ) begin c2      = value; seen = seen | (1 <<  8); end
-        else if (name == "v_reset") begin v_reset = value; seen = seen | (1 <<  9); end
-        else if (name == "a"      ) begin a       = value; seen = seen | (1 << 10); end
-        else if (name == "e"      ) begin e       = value; seen = seen | (1 << 11); end
-        else if (name == "rho"    ) begin rho     = value; seen = seen | (1 << 12); end
-        else if (name == "a0"     ) begin a0      = value; seen = seen | (1 << 13); end
-        else if (name == "vos"    ) begin vos     = value; seen = seen | (1 << 14); end
-        else $fatal(1, "model: unknown figure %s in %s", name, path);
+        index = -1;
+        for (k = 0; k < 6; k++) begin
+          if (name == $sformatf("i_bit%0d", k)) begin index = 4 + k;  i_bit[k] = value; end
+          if (name == $sformatf("r_bit%0d", k)) begin index = 10 + k; r_bit[k] = value; end
+        end
+        if      (name == "i_fix"  ) begin index = 16; i_fix   = value; end
+        else if (name == "rep_fix") begin index = 17; rep_fix = value; end
+        else if (name == "c1"     ) begin index = 18; c1      = value; end
+        else if (name == "c2"     ) begin index = 19; c2      = value; end
+        else if (name == "v_reset") begin index = 20; v_reset = value; end
+        else if (name == "a"      ) begin index = 21; a       = value; end
+        else if (name == "e"      ) begin index = 22; e       = value; end
+        else if (name == "rho"    ) begin index = 23; rho     = value; end
+        else if (name == "a0"     ) begin index = 24; a0      = value; end
+        else if (name == "vos"    ) begin index = 25; vos     = value; end
+        else if (name == "droop"  ) begin index = 26; droop   = value; end
+        if (index < 0)
+          $fatal(1, "model: unknown figure %s in %s", name, path);
+        mark(index, name);
       end
     end
     $fclose(file);
-    if (seen != (1 << 16) - 1)
-      $fatal(1, "model: %s lacks figures (mask %h)", path, seen);
+    for (k = 0; k < 27; k++)
+      if (!seen[k])
+        $fatal(1, "model: %s lacks a figure (number %0d)", path, k);
+
+    // plausible ranges, which catch a lost prefix or a swapped line
+    for (k = 0; k < 6; k++) begin
+      check($sformatf("i_bit%0d", k), i_bit[k], 0.2e-6 * (1 << k), 5e-6 * (1 << k));
+      check($sformatf("r_bit%0d", k), r_bit[k], 100.0, 2000.0);
+    end
+    check("i_fix", i_fix, 0.5e-6, 20e-6);
+    check("rep_fix", rep_fix, 0.0, 100e-9);
+    check("c1", c1, 5e-12, 100e-12);
+    check("c2", c2, 5e-12, 100e-12);
+    check("v_reset", v_reset, 0.0, 3.6);
+    check("|a|", (a < 0.0) ? -a : a, 0.5, 100.0);
+    check("e", e, -0.5, 0.5);
+    check("rho", rho, 0.5, 1.5);
+    check("a0", a0, 10.0, 1e9);
+    check("vos", vos, -0.1, 0.1);
+    check("droop", droop, -1e3, 1e3);
+    for (k = 0; k < corr_points; k++) begin
+      check("corr_v", corr_v[k], -3.6, 3.6);
+      check("corr_i", corr_i[k], -1e-6, 20e-6);
+      check("corr_rep", corr_rep[k], -1e-9, 100e-9);
+    end
     for (k = 1; k < corr_points; k++)
       if (corr_v[k] <= corr_v[k-1])
         $fatal(1, "model: corr_v does not rise in %s", path);
@@ -152,6 +199,7 @@ module botquil_loop_model (
   real t_last;        // time of the last update, s
   logic into_c1;      // replica steered to C1 since the last update
   logic into_c2;
+  logic in_loop;      // Cf in the amplifier's loop since the last update
 
   logic sample_was, step_was, swap_was;
 
@@ -169,6 +217,7 @@ module botquil_loop_model (
     t_last    = 0.0;
     into_c1   = 1'b0;
     into_c2   = 1'b0;
+    in_loop   = 1'b0;
     sample_was = 1'b0;
     step_was   = 1'b0;
     swap_was   = 1'b0;
@@ -195,6 +244,7 @@ module botquil_loop_model (
       v_cw  = i_tissue * RW + (v_cw - i_tissue * RW) * decay;
       if (into_c1) v1 = v1 + i_replica * dt / c1;
       if (into_c2) v2 = v2 + i_replica * dt / c2;
+      if (in_loop) v  = held(v + droop * dt);
     end
     t_last = now();
   endtask
@@ -228,16 +278,23 @@ module botquil_loop_model (
     swap_was   = CF_SWAP;
 
     // sink, bridge and replica
-    i_dac_now  = i_dac * DAC_ON / 63.0;
+    i_dac_now  = 0.0;
+    i_copy_now = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (DAC_ON[k]) begin
+        i_dac_now  = i_dac_now + i_bit[k];
+        i_copy_now = i_copy_now + i_bit[k] / r_bit[k];
+      end
     i_corr_now = CORR_FIX ? i_fix   : (CORR_VAR ? lookup(v, 1'b0) : 0.0);
-    i_copy_now = CORR_FIX ? rep_fix : (CORR_VAR ? lookup(v, 1'b1) : 0.0);
+    i_copy_now = i_copy_now + (CORR_FIX ? rep_fix : (CORR_VAR ? lookup(v, 1'b1) : 0.0));
     i_sink     = i_dac_now + i_corr_now;
     if (HI_B && LO_A)      i_tissue = i_sink;
     else if (HI_A && LO_B) i_tissue = -i_sink;
     else                   i_tissue = 0.0;
-    i_replica  = i_dac_now / r_dac + i_copy_now;
+    i_replica  = i_copy_now;
     into_c1    = REP_1;
     into_c2    = REP_2;
+    in_loop    = !HOLD_CLR && !CF_FLOAT;
   end
 
   assign v_ctrl = v;

@@ -11,11 +11,15 @@ from botquil.orbit import Blocks, open_loop_residual, pair_residual, settled_pai
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="never skipped in CI, which installs Icarus")
 
-# the plan's figures with a straight-line correction: 126 uA DAC, 4 uA
-# correction, g 5 uA/V limited to 0 to 8 uA, a 12, 1:500 onto 30 pF
-RATIO, CAP, G, FIX = 500.0, 30e-12, 5e-6, 4e-6
-PLAN = {"i_dac": 126e-6, "i_fix": FIX, "r_dac": RATIO, "rep_fix": FIX / RATIO, "c1": CAP, "c2": CAP,
-        "v_reset": 0.4, "a": 12.0, "e": 0.01, "rho": 0.97, "a0": 1e9, "vos": 0.0}
+# The plan's figures with a straight-line correction: 126 uA DAC, 4 uA
+# correction, g 5 uA/V limited to 0 to 8 uA, a 12, 1:500. C1 and C2 differ,
+# the follower has an offset and rho is above 1, so that a swap of C1 and C2,
+# a lost offset or a wrong sign moves a figure.
+RATIO, G, FIX = 500.0, 5e-6, 4e-6
+C1, C2 = 30e-12, 30.3e-12
+PLAN = {**{f"i_bit{bit}": 2e-6 * 2 ** bit for bit in range(6)}, **{f"r_bit{bit}": RATIO for bit in range(6)},
+        "i_fix": FIX, "rep_fix": FIX / RATIO, "c1": C1, "c2": C2, "v_reset": 0.4, "a": 12.0, "e": 0.01,
+        "rho": 1.02, "a0": 1e5, "vos": 5e-3, "droop": 0.0}
 
 # The orbit holds to the model's exact sums within this, far under the
 # 4P/(gT) of about 0.5 V between A and B
@@ -23,20 +27,24 @@ STATE_TOLERANCE = 1e-6      # V
 RESIDUAL_TOLERANCE = 1e-12  # A
 
 
-def write(path, values, volts=np.linspace(-1.2, 1.2, 25), copy_offset=0.0):
+def write(path, values, volts=np.linspace(-1.2, 1.2, 25), copy_offset=0.0, extra=""):
     currents = np.clip(FIX + G * volts, 0.0, 8e-6)
     lines = [f"{name} {value:.12e}" for name, value in values.items()]
     lines += [f"corr_points {len(volts)}", "corr_v " + " ".join(f"{v:.12e}" for v in volts),
               "corr_i " + " ".join(f"{i:.12e}" for i in currents),
               "corr_rep " + " ".join(f"{i / RATIO + copy_offset:.12e}" for i in currents)]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n" + extra)
     return path
 
 
-def orbit_blocks(values):
-    return Blocks(i_dac=values["i_dac"], i_fix=values["i_fix"], i_var0=FIX, g=G,
-                  k_dac=1 / (values["r_dac"] * values["c1"]), k_cor=1 / (RATIO * values["c2"]),
-                  a=values["a"], e=values["e"], rho=values["rho"])
+def orbit_blocks(values, code=63):
+    i_dac = sum(values[f"i_bit{bit}"] for bit in range(6) if code >> bit & 1)
+    copy = sum(values[f"i_bit{bit}"] / values[f"r_bit{bit}"] for bit in range(6) if code >> bit & 1)
+    ratio = i_dac / copy
+    return Blocks(i_dac=i_dac, i_fix=values["i_fix"], i_var0=FIX, g=G,
+                  k_dac=1 / (ratio * values["c1"]), k_dac2=1 / (ratio * values["c2"]),
+                  k_cor=1 / (RATIO * values["c2"]), a=values["a"], e=values["e"], rho=values["rho"],
+                  v_open=values["vos"] * values["a0"] / (1 + values["a0"]))
 
 
 @pytest.fixture(scope="module")
@@ -56,12 +64,38 @@ def test_settled_pair_is_the_orbit(plan_model, skew):
                                                             abs=RESIDUAL_TOLERANCE)
 
 
+def test_orbit_tells_the_integrators_apart():
+    swapped = {**PLAN, "c1": C2, "c2": C1}
+    assert abs(settled_pair(orbit_blocks(swapped), 1)[0] - settled_pair(orbit_blocks(PLAN), 1)[0]) > 0.05
+    assert abs(settled_pair(orbit_blocks({**PLAN, "e": -PLAN["e"]}), 1)[0]
+               - settled_pair(orbit_blocks(PLAN), 1)[0]) > 0.01
+
+
+def test_each_bit_has_its_own_copy_ratio(tmp_path):
+    """Bits 1 and 3 copy at the plan's ratio and the others 10 % lower, so
+    code 10 settles on the orbit of its own ratio and code 63 away from the
+    plan's."""
+    values = {**PLAN, **{f"r_bit{bit}": RATIO * (1.0 if bit in (1, 3) else 0.9) for bit in range(6)}}
+    loop_model = model.Model(tmp_path, write(tmp_path / "params.txt", values))
+    records = loop_model.run("code_10", periods=40, skew=1, code=10)
+    expected = settled_pair(orbit_blocks(values, 10), 1)
+    assert model.settled_pair(records)[0] == pytest.approx(expected[0], abs=STATE_TOLERANCE)
+    full = model.settled_pair(loop_model.run("code_63", periods=40, skew=1))[0]
+    assert abs(full - settled_pair(orbit_blocks(PLAN), 1)[0]) > 1e-3
+
+
 @pytest.mark.parametrize("skew", [-1, 1])
 def test_open_loop_is_the_orbit(plan_model, skew):
     records = plan_model.run(f"open_{skew}", periods=6, skew=skew, loop_en=0)
     expected = open_loop_residual(orbit_blocks(PLAN), skew)
     assert model.settled_residual(records) == pytest.approx(expected, rel=1e-6)
     assert abs(expected) > 100e-9
+
+
+def test_open_loop_holds_the_follower_offset(plan_model):
+    records = plan_model.run("open_offset", periods=4, skew=0, loop_en=0)
+    held = PLAN["vos"] * PLAN["a0"] / (1 + PLAN["a0"])
+    assert [record.state for record in records[1:]] == pytest.approx([held] * 4, abs=1e-9)
 
 
 def test_reversed_step_diverges(tmp_path):
@@ -73,7 +107,7 @@ def test_reversed_step_diverges(tmp_path):
 def test_compression_slows_a_far_start(tmp_path):
     """A start on the table's flat end is removed more slowly than on its slope."""
     folder = tmp_path
-    loop_model = model.Model(folder, write(folder / "params.txt", {**PLAN, "e": 0.0, "rho": 1.0}))
+    loop_model = model.Model(folder, write(folder / "params.txt", {**PLAN, "e": 0.0, "rho": 1.0, "c2": C1}))
     near = loop_model.run("near", periods=3, start_mv=100.0)
     far = loop_model.run("far", periods=3, start_mv=1100.0)
     assert abs(near[2].state) / 0.1 < abs(far[2].state) / 1.1
@@ -81,22 +115,50 @@ def test_compression_slows_a_far_start(tmp_path):
 
 def test_second_phase_copy_offset_moves_the_state(tmp_path):
     """A replica copy that carries more in the second phase than in the first
-    moves the settled v by rho a offset T / C / (1 + rho (1 - L))."""
+    moves the settled v by rho a offset T / C2 / (1 + rho (1 - L))."""
     offset = 1e-9
     shifted = model.Model(tmp_path, write(tmp_path / "params.txt", PLAN, copy_offset=offset))
     records = shifted.run("offset", periods=60, skew=0)
     first, second = model.settled_pair(records)
     expected = settled_pair(orbit_blocks(PLAN), 0)
-    loop_gain = PLAN["a"] * G * 200e-6 / (RATIO * CAP)
-    shift = PLAN["rho"] * PLAN["a"] * offset * 200e-6 / CAP / (1 + PLAN["rho"] * (1 - loop_gain))
+    loop_gain = PLAN["a"] * G * 200e-6 / (RATIO * C2)
+    shift = PLAN["rho"] * PLAN["a"] * offset * 200e-6 / C2 / (1 + PLAN["rho"] * (1 - loop_gain))
     assert first - expected[0] == pytest.approx(shift, rel=0.02)
     assert second - expected[1] == pytest.approx(shift, rel=0.02)
+
+
+def gap_shift(tmp_path, droop):
+    loop_model = model.Model(tmp_path, write(tmp_path / f"params_{droop}.txt", {**PLAN, "droop": droop}))
+    records = loop_model.run(f"gap_{droop}", periods=34, skew=1, gap_period=31)
+    residuals = model.pair_residuals(records)
+    return residuals[32] - residuals[29]
+
+
+def test_droop_moves_the_pair_after_a_gap(tmp_path):
+    """Without droop the first pair after a gap repeats the settled pair; the
+    droop over the longer hold moves it in proportion."""
+    assert abs(gap_shift(tmp_path, 0.0)) < RESIDUAL_TOLERANCE
+    shift = gap_shift(tmp_path, 2.0)
+    assert abs(shift) > 1e-9
+    assert gap_shift(tmp_path, 4.0) == pytest.approx(2 * shift, rel=0.05)
 
 
 def test_missing_figure_stops_the_model(tmp_path):
     values = {name: value for name, value in PLAN.items() if name != "rho"}
     with pytest.raises(ngspice.SimulationError):
         model.Model(tmp_path, write(tmp_path / "params.txt", values)).run("missing", periods=2)
+
+
+def test_repeated_figure_stops_the_model(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="twice"):
+        model.Model(tmp_path, write(tmp_path / "params.txt", PLAN, extra="e 0.02\n")).run("repeated", periods=2)
+
+
+@pytest.mark.parametrize("name, value", [("c1", 0.0), ("e", 5.0), ("vos", 5.0), ("rho", 12.0), ("r_bit3", 0.0),
+                                         ("i_bit5", 64.0)])
+def test_implausible_figure_stops_the_model(tmp_path, name, value):
+    with pytest.raises(ngspice.SimulationError, match="outside"):
+        model.Model(tmp_path, write(tmp_path / "params.txt", {**PLAN, name: value})).run("implausible", periods=2)
 
 
 # ----------------------------------------------------------------------------
