@@ -12,9 +12,15 @@ XDUT   vddh vddl 0 iref ea eb on0 on1 on2 on3 on4 on5 fix var hi_a hi_b
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-VDDH   vddh 0  {vdd}
-VDDL   vddl 0  {vddl}
-IREF   vddh iref  2u
+* The run starts from zero with the supplies and the reference ramped in
+* tramp, so no operating point is solved. At the slow corner the kit's
+* junctions alone leave the operating point without a solution, and ngspice
+* falls back to a transient one. Each state below is a stretch of the same
+* transient, read at its end.
+.param tramp = 10u
+VDDH   vddh 0  PWL(0 0 {tramp} {vdd})
+VDDL   vddl 0  PWL(0 0 {tramp} {vddl})
+IREF   vddh iref  PWL(0 0 {tramp} 2u)
 RIREF  vddh iref  100meg
 
 * ----------------------------------------------------------------------------
@@ -22,24 +28,34 @@ RIREF  vddh iref  100meg
 * ----------------------------------------------------------------------------
 * EA takes the sink current through the closed low side at about the level
 * that full scale leaves it in the channel. The integrator probes hold C1 and
-* C2 at VRST and take the replica current. The summing-node probe feeds VCTRL
-* back to the amplifier's input less VSET, so the amplifier itself drives
-* VCTRL to VMID + vos + VSET.
+* C2 at VRST and take the replica current; they rise by 50 mV in 40 to 60 us,
+* which gives the capacitance on each with the steering open. The
+* summing-node probe feeds VCTRL back to the amplifier's input less VSET, so
+* the amplifier itself drives VCTRL to VMID + vos + VSET. VSET runs up to
+* 1.2 V from 80 us and then down to -1.2 V in steps of 0.1 V held 5 us each,
+* from 1.2 V at 140 us to -1.2 V at 260 us.
 VEA    ea    0  2.0
 VEB    eb    0  2.0
 BP1    p1    0  V = v(xdut.vrst)
 BP2    p2    0  V = v(xdut.vrst)
-VP1    xdut.v1  p1  dc 0 ac 0
-VP2    xdut.v2  p2  dc 0 ac 0
-VSET   vset  0  0
+VP1    xdut.v1  p1  PWL(0 0 40u 0 60u 50m)
+VP2    xdut.v2  p2  PWL(0 0 40u 0 60u 50m)
+VSET   vset  0  PWL(0 0 80u 0 81u 0.1 85u 0.1 86u 0.2 90u 0.2 91u 0.3 95u 0.3 96u 0.4 100u 0.4
++ 101u 0.5 105u 0.5 106u 0.6 110u 0.6 111u 0.7 115u 0.7 116u 0.8 120u 0.8 121u 0.9 125u 0.9 126u
++ 1 130u 1 131u 1.1 135u 1.1 136u 1.2 140u 1.2 141u 1.1 145u 1.1 146u 1 150u 1 151u 0.9 155u 0.9
++ 156u 0.8 160u 0.8 161u 0.7 165u 0.7 166u 0.6 170u 0.6 171u 0.5 175u 0.5 176u 0.4 180u 0.4 181u
++ 0.3 185u 0.3 186u 0.2 190u 0.2 191u 0.1 195u 0.1 196u -0 200u -0 201u -0.1 205u -0.1 206u -0.2
++ 210u -0.2 211u -0.3 215u -0.3 216u -0.4 220u -0.4 221u -0.5 225u -0.5 226u -0.6 230u -0.6 231u
++ -0.7 235u -0.7 236u -0.8 240u -0.8 241u -0.9 245u -0.9 246u -1 250u -1 251u -1.1 255u -1.1
++ 256u -1.2 260u -1.2)
 BSUM   xdut.sum 0   V = v(xdut.vctrl) - v(vset)
 
 * ----------------------------------------------------------------------------
 * Controls, 1.2 V through 1 kOhm
 * ----------------------------------------------------------------------------
-* At the operating points code 63 is on and the steering open; VAR and REP_2
-* have a DC part for the correction sweep. The transient then holds each
-* state below for tstate and reads it at the end.
+* Code 63 is on from the start with the steering open. CORR_VAR and REP_2
+* are on from 70 us for the VSET sweep. From tstates each state below is
+* held for tstate.
 *
 * State  Code  Controls
 *   0     63   REP_1
@@ -47,20 +63,21 @@ BSUM   xdut.sum 0   V = v(xdut.vctrl) - v(vset)
 *   2-7   31, 15, 7, 3, 1, 0 with REP_1, one bit off at a time
 *   8-9    2, 10 with REP_1
 *  10     63   REP_2
-.param tstate = 20u
-.param tedge  = 20n
+.param tstates = 270u
+.param tstate  = 20u
+.param tedge   = 20n
 
-VON0   t_on0   0  PWL(0 {vddl} {7*tstate} {vddl} {7*tstate+tedge} 0 {10*tstate} 0 {10*tstate+tedge} {vddl})
-VON1   t_on1   0  PWL(0 {vddl} {6*tstate} {vddl} {6*tstate+tedge} 0 {8*tstate} 0 {8*tstate+tedge} {vddl})
-VON2   t_on2   0  PWL(0 {vddl} {5*tstate} {vddl} {5*tstate+tedge} 0 {10*tstate} 0 {10*tstate+tedge} {vddl})
-VON3   t_on3   0  PWL(0 {vddl} {4*tstate} {vddl} {4*tstate+tedge} 0 {9*tstate} 0 {9*tstate+tedge} {vddl})
-VON4   t_on4   0  PWL(0 {vddl} {3*tstate} {vddl} {3*tstate+tedge} 0 {10*tstate} 0 {10*tstate+tedge} {vddl})
-VON5   t_on5   0  PWL(0 {vddl} {2*tstate} {vddl} {2*tstate+tedge} 0 {10*tstate} 0 {10*tstate+tedge} {vddl})
-VFIX   t_fix   0  PWL(0 0 {1*tstate} 0 {1*tstate+tedge} {vddl} {2*tstate} {vddl} {2*tstate+tedge} 0)
-VREP1  t_rep_1 0  PWL(0 0 {tedge} {vddl} {10*tstate} {vddl} {10*tstate+tedge} 0)
-VREP2  t_rep_2 d_rep_2  PWL(0 0 {10*tstate} 0 {10*tstate+tedge} {vddl})
-VREP2D d_rep_2 0  0
-VVAR   t_var   0  0
+VON0   t_on0   0  PWL(0 {vddl} {tstates+7*tstate} {vddl} {tstates+7*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
+VON1   t_on1   0  PWL(0 {vddl} {tstates+6*tstate} {vddl} {tstates+6*tstate+tedge} 0 {tstates+8*tstate} 0 {tstates+8*tstate+tedge} {vddl})
+VON2   t_on2   0  PWL(0 {vddl} {tstates+5*tstate} {vddl} {tstates+5*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
+VON3   t_on3   0  PWL(0 {vddl} {tstates+4*tstate} {vddl} {tstates+4*tstate+tedge} 0 {tstates+9*tstate} 0 {tstates+9*tstate+tedge} {vddl})
+VON4   t_on4   0  PWL(0 {vddl} {tstates+3*tstate} {vddl} {tstates+3*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
+VON5   t_on5   0  PWL(0 {vddl} {tstates+2*tstate} {vddl} {tstates+2*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
+VFIX   t_fix   0  PWL(0 0 {tstates+1*tstate} 0 {tstates+1*tstate+tedge} {vddl} {tstates+2*tstate} {vddl} {tstates+2*tstate+tedge} 0)
+VREP1  t_rep_1 0  PWL(0 0 {tstates} 0 {tstates+tedge} {vddl} {tstates+10*tstate} {vddl} {tstates+10*tstate+tedge} 0)
+VREP2  t_rep_2 0  PWL(0 0 70u 0 {70e-6+tedge} {vddl} {tstates} {vddl} {tstates+tedge} 0
++                     {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
+VVAR   t_var   0  PWL(0 0 70u 0 {70e-6+tedge} {vddl} {tstates} {vddl} {tstates+tedge} 0)
 VLOA   t_lo_a  0  {vddl}
 VSTEP  t_step  0  {vddl}
 VHIA   t_hi_a  0  0
@@ -95,47 +112,16 @@ RFLT   t_float   float    1k
 RSWAP  t_swap    swap     1k
 RCLR   t_clr     clr      1k
 
-* A reltol of 1e-5 stops the operating point from converging. A change of
-* state at an operating point flips level-shifter latches, which Newton's
-* method does not follow from one point to the next, so states are changed in
-* a transient.
 .options method=gear reltol=1e-4 gmin=1e-15
+.csparam tstop = {tstates + 11*tstate}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* integrators with the steering open, capacitance from the probe current at 1 kHz
-alter VP1 acmag=1
-alter VP2 acmag=1
-ac lin 1 1k 1k
-let c1 = imag(-i(VP1))/(2*pi*1000)
-let c2 = imag(-i(VP2))/(2*pi*1000)
-print c1 c2
-alter VP1 acmag=0
-alter VP2 acmag=0
-
-* second phase at code 63 with the amplifier driving VCTRL over its range
-op
-let on_level = v(vddl)
-set on_s = $&on_level
-alter VVAR   dc=$on_s
-alter VREP2D dc=$on_s
-* Each sweep starts at VSET = 0: an operating point found at -1.2 V held the
-* amplifier stuck at +0.3 V with its input 1.4 V above VMID.
-dc VSET 0 1.2 0.1
-wrdata model_dc_up.txt v(xdut.vmid) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP2)
-dc VSET 0 -1.2 -0.1
-wrdata model_dc_down.txt v(xdut.vmid) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP2)
-alter VVAR   dc=0
-alter VREP2D dc=0
-
-* first phase, the bits and the codes
-save v(xdut.vmid) v(xdut.vrst) i(VEA) i(VP1) i(VP2)
-let t_stop = 11*20u
-tran 0.1u $&t_stop 0 2u
-wrdata model_dc_states.txt v(xdut.vmid) v(xdut.vrst) i(VEA) i(VP1) i(VP2)
+save v(xdut.vmid) v(xdut.vrst) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP1) i(VP2)
+tran 0.1u $&tstop 0 2u uic
+wrdata model_dc.txt v(xdut.vmid) v(xdut.vrst) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP1) i(VP2)
 echo botquil_run_complete
 .endc
 .end

@@ -12,9 +12,14 @@ XDUT   vddh vddl 0 iref ea eb on0 on1 on2 on3 on4 on5 fix var hi_a hi_b
 * ----------------------------------------------------------------------------
 * Supplies, reference and electrode terminals
 * ----------------------------------------------------------------------------
-VDDH   vddh 0  {vdd}
-VDDL   vddl 0  {vddl}
-IREF   vddh iref  2u
+* The run starts from zero with the supplies and the reference ramped in
+* tramp, so no operating point is solved. At the slow corner the kit's
+* junctions alone leave the operating point without a solution, and ngspice
+* falls back to a transient one.
+.param tramp = 10u
+VDDH   vddh 0  PWL(0 0 {tramp} {vdd})
+VDDL   vddl 0  PWL(0 0 {tramp} {vddl})
+IREF   vddh iref  PWL(0 0 {tramp} 2u)
 RIREF  vddh iref  100meg
 VEA    ea    0  2.0
 VEB    eb    0  2.0
@@ -52,7 +57,7 @@ VVAR   t_var     0  0
 VHIA   t_hi_a    0  0
 VHIB   t_hi_b    0  0
 VLOB   t_lo_b    0  0
-VRST    t_int_rst 0  PWL(0 {vddl} {tc} {vddl} {tc+tedge} 0)
+VRST    t_int_rst 0  PWL(0 {vddl} {1.9*tc} {vddl} {1.9*tc+tedge} 0)
 VCLR    t_clr     0  PWL(0 {vddl} {20*tc} {vddl} {20*tc+tedge} 0)
 VREP1   t_rep_1   0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vddl} {12*tc} {vddl} {12*tc+tedge} 0)
 VREP2   t_rep_2   0  PWL(0 0 {14*tc} 0 {14*tc+tedge} {vddl} {24*tc-tshift} {vddl}
@@ -106,7 +111,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.vctrl) v(xdut.vmid) v(xdut.v1) v(xdut.v2)
-tran 0.1u $&tstop 0 2u
+tran 0.1u $&tstop 0 2u uic
 wrdata model_sc.txt v(xdut.vctrl) v(xdut.vmid) v(xdut.v1) v(xdut.v2)
 echo botquil_run_complete
 .endc

@@ -3,9 +3,11 @@
 # ============================================================================
 """Loop model bench at one corner and mismatch sample.
 
-Runs the block benches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes
-their figures as the model's parameter file, and runs the sequencer with the
-real-number loop model in Icarus.
+Runs the channel's own netlist through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+two decks that place it first (model_dc and model_sc), so that every block
+figure of a seed comes from one chip, writes the figures as the model's
+parameter file, and runs the sequencer with the real-number loop model in
+Icarus.
 
     python3 -m botquil.model
 """
@@ -34,7 +36,11 @@ STEP_WINDOW = (7, 10)            # periods after the step that are judged
 GAP_PERIOD = 31
 OPEN_PERIODS = 10
 
-# model_dc: states of its transient, each read at its end
+# model_dc: probe ramp, VSET sweep and states of its transient, each read at its end
+RAMP_BEFORE, RAMP_MIDDLE, RAMP_SLOPE = 39.9e-6, 55e-6, 50e-3 / 20e-6
+SWEEP_READS = [140e-6 + 5e-6 * k - 0.1e-6 for k in range(25)]     # VSET from 1.2 down to -1.2 V
+SWEEP_CENTRE = 12
+STATES_START = 270e-6
 STATE_TIME = 20e-6
 STATE_CODES = [63, 63, 31, 15, 7, 3, 1, 0, 2, 10, 63]
 CHECK_CODE = 10
@@ -61,20 +67,40 @@ class Record:
 # Block benches
 # ----------------------------------------------------------------------------
 
+def check_log(log, name):
+    """Refuse a run that fell back to a transient operating point."""
+    ngspice.figures(log, [])
+    if "Transient op started" in log or "stepping failed" in log:
+        raise ngspice.SimulationError(f"{name}: the operating point failed")
+
+
 def deck_body(name, **values):
     """A deck of benches/ for a command bench: no title line, $ROOT filled in."""
     body = bench.bench_body(ROOT / f"benches/{name}.sp").replace("$ROOT", str(ROOT))
     return bench.with_params(body, **values) if values else body
 
 
-def read_states(path):
-    """Sink and replica currents at the end of each model_dc state."""
-    columns = ["v(xdut.vmid)", "v(xdut.vrst)", "i(VEA)", "i(VP1)", "i(VP2)"]
-    data = ngspice.table(path, columns, len(STATE_CODES) * STATE_TIME)
-    reads = [(k + 1) * STATE_TIME - 0.1e-6 for k in range(len(STATE_CODES))]
-    pick = {name: np.interp(reads, data["time"], data[name]) for name in columns}
-    return {"vmid": pick["v(xdut.vmid)"], "v_reset": pick["v(xdut.vrst)"], "sink": -pick["i(VEA)"],
-            "rep_1": pick["i(VP1)"], "rep_2": pick["i(VP2)"]}
+DC_COLUMNS = ["v(xdut.vmid)", "v(xdut.vrst)", "v(xdut.vctrl)", "v(xdut.sum)", "i(VEA)", "i(VP1)", "i(VP2)"]
+
+
+def read_dc(path):
+    """The model_dc transient, read at the ends of its states."""
+    stop = STATES_START + len(STATE_CODES) * STATE_TIME
+    data = ngspice.table(path, DC_COLUMNS, stop)
+
+    def at(times):
+        return {name: np.interp(times, data["time"], data[name]) for name in DC_COLUMNS}
+
+    # Capacitance on C1 and C2 from the probe current while the probes rise.
+    # The probe pushes the charging current out of its positive terminal.
+    before, middle = at([RAMP_BEFORE]), at([RAMP_MIDDLE])
+    capacitance = {f"c{k}": float(-(middle[f"i(VP{k})"][0] - before[f"i(VP{k})"][0]) / RAMP_SLOPE) for k in (1, 2)}
+
+    reads = at([STATES_START + (k + 1) * STATE_TIME - 0.1e-6 for k in range(len(STATE_CODES))])
+    states = {"vmid": reads["v(xdut.vmid)"], "v_reset": reads["v(xdut.vrst)"], "sink": -reads["i(VEA)"],
+              "rep_1": reads["i(VP1)"], "rep_2": reads["i(VP2)"]}
+    sweep = at(SWEEP_READS[::-1])
+    return capacitance, states, sweep
 
 
 def bit_figures(states):
@@ -95,47 +121,23 @@ def bit_figures(states):
     return figures
 
 
-def read_sweep(path, names):
-    """Columns of a DC sweep's wrdata file, in either direction of the sweep."""
-    path = Path(path)
-    if not path.exists():
-        raise ngspice.SimulationError(f"no data file {path.name}")
-    lines = path.read_text().splitlines()
-    header = lines[0].split() if lines else []
-    if len(lines) < 3 or any(name not in header for name in names):
-        raise ngspice.SimulationError(f"{path.name} lacks data or columns")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
-    except ValueError:
-        raise ngspice.SimulationError(f"{path.name} is not numeric") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise ngspice.SimulationError(f"{path.name} is damaged")
-    return {"sweep": data[:, 0], **{name: data[:, header.index(name)] for name in names}}
-
-
-def correction_table(folder, i_dac, rep_dac):
+def correction_table(sweep, i_dac, rep_dac):
     """The correction characteristic with the amplifier driving VCTRL.
 
     Points where the amplifier no longer follows its set voltage repeat v and
     are dropped, so the table ends at the amplifier's swing."""
-    columns = ["v(xdut.vmid)", "v(xdut.vctrl)", "v(xdut.sum)", "i(VEA)", "i(VP2)"]
-    up, down = (read_sweep(Path(folder) / f"model_dc_{name}.txt", columns) for name in ("up", "down"))
-    for sweep, sign in ((up, 1), (down, -1)):
-        if abs(sweep["sweep"][0]) > 1e-9 or sign * sweep["sweep"][-1] < 1.0:
-            raise ngspice.SimulationError("a correction sweep does not run from VSET = 0 to its end")
-    data = {name: np.concatenate([down[name][:0:-1], up[name]]) for name in ["sweep", *columns]}
-    v = data["v(xdut.vctrl)"] - data["v(xdut.vmid)"]
+    v = sweep["v(xdut.vctrl)"] - sweep["v(xdut.vmid)"]
     keep = [0]
     for k in range(1, len(v)):
         if v[k] > v[keep[-1]] + 1e-3:
             keep.append(k)
-    table = {"v": v[keep], "i": -data["i(VEA)"][keep] - i_dac, "rep": data["i(VP2)"][keep] - rep_dac}
+    table = {"v": v[keep], "i": -sweep["i(VEA)"][keep] - i_dac, "rep": sweep["i(VP2)"][keep] - rep_dac}
     if len(table["v"]) < 5 or table["v"][0] > -0.3 or table["v"][-1] < 0.3:
         raise ngspice.SimulationError("the amplifier does not drive VCTRL over the correction's range")
 
-    # gain and offset from the sweep points at VSET -0.1, 0 and +0.1 V
-    centre = len(down["sweep"]) - 1
-    error = data["v(xdut.sum)"] - data["v(xdut.vmid)"]
+    # gain and offset from the points at VSET -0.1, 0 and +0.1 V
+    centre = SWEEP_CENTRE
+    error = sweep["v(xdut.sum)"] - sweep["v(xdut.vmid)"]
     gain = -(v[centre + 1] - v[centre - 1]) / (error[centre + 1] - error[centre - 1])
     if not gain > 0:
         raise ngspice.SimulationError(f"the amplifier's gain is {gain:.3g}")
@@ -178,8 +180,8 @@ def sc_figures(path):
 def block_figures(setting):
     """Every figure of the model's parameter file, from the channel's own netlist."""
     log = bench.run_deck(setting, "model_dc", "model dc", deck_body("model_dc"), 10)
-    figures = ngspice.figures(log, ["c1", "c2"])
-    states = read_states(setting.folder / "model_dc_states.txt")
+    check_log(log, "model_dc")
+    figures, states, sweep = read_dc(setting.folder / "model_dc.txt")
     figures |= bit_figures(states)
     figures["vmid"] = float(states["vmid"][0])
     figures["v_reset"] = float(states["v_reset"][0])
@@ -194,8 +196,7 @@ def block_figures(setting):
     figures["r_code10_model"] = (sum(figures[f"i_bit{bit}"] for bit in bits)
                                  / sum(figures[f"i_bit{bit}"] / figures[f"r_bit{bit}"] for bit in bits))
 
-    table, amplifier = correction_table(setting.folder, figures["i_dac"],
-                                        float(states["rep_2"][-1]))
+    table, amplifier = correction_table(sweep, figures["i_dac"], float(states["rep_2"][-1]))
     figures |= amplifier
     figures["g"] = slope_at_zero(table["v"], table["i"])
     rep_slope = slope_at_zero(table["v"], table["rep"])
@@ -205,7 +206,7 @@ def block_figures(setting):
     figures["i_var0"] = float(np.interp(0.0, table["v"], table["i"]))
 
     log = bench.run_deck(setting, "model_sc", "model sc", deck_body("model_sc"), 15)
-    ngspice.figures(log, [])
+    check_log(log, "model_sc")
     figures |= sc_figures(setting.folder / "model_sc.txt")
     figures["loop_gain"] = loop_gain(figures)
     return figures, table
