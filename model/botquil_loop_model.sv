@@ -59,7 +59,7 @@ module botquil_loop_model (
   // One "name value" line a figure, and "corr_v", "corr_i" and "corr_rep"
   // followed by corr_points values each. Lines from "#" are comments. A
   // missing, repeated or unknown name, or a value outside its plausible
-  // range, stops the run.
+  // range, stops the run. Missing names are reported before unknown ones.
   localparam int FIGURES = 30;
 
   string path;
@@ -78,7 +78,7 @@ module botquil_loop_model (
 
   task automatic read_figures();
     int    file, count, k, index;
-    string name;
+    string name, unknown;
     real   value;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "model: no +model_params=FILE");
@@ -87,6 +87,7 @@ module botquil_loop_model (
       $fatal(1, "model: cannot open %s", path);
     for (k = 0; k < FIGURES; k++) seen[k] = 1'b0;
     corr_points = 0;
+    unknown     = "";
     while ($fscanf(file, "%s", name) == 1) begin
       if (name.substr(0, 0) == "#") begin
         count = $fgets(name, file);
@@ -126,15 +127,18 @@ module botquil_loop_model (
         else if (name == "a0"     ) begin index = 24; a0      = value; end
         else if (name == "vos"    ) begin index = 25; vos     = value; end
         else if (name == "droop"  ) begin index = 26; droop   = value; end
-        if (index < 0)
-          $fatal(1, "model: unknown figure %s in %s", name, path);
-        mark(index, name);
+        if (index < 0) begin
+          if (unknown == "") unknown = name;
+        end else
+          mark(index, name);
       end
     end
     $fclose(file);
     for (k = 0; k < 27; k++)
       if (!seen[k])
-        $fatal(1, "model: %s lacks a figure (number %0d)", path, k);
+        $fatal(1, "model: %s lacks figures (number %0d first)", path, k);
+    if (unknown != "")
+      $fatal(1, "model: unknown figure %s in %s", unknown, path);
 
     // plausible ranges, which catch a lost prefix or a swapped line
     for (k = 0; k < 6; k++) begin

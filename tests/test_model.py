@@ -154,6 +154,11 @@ def test_repeated_figure_stops_the_model(tmp_path):
         model.Model(tmp_path, write(tmp_path / "params.txt", PLAN, extra="e 0.02\n")).run("repeated", periods=2)
 
 
+def test_unknown_figure_stops_the_model(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="unknown figure i_dac"):
+        model.Model(tmp_path, write(tmp_path / "params.txt", {**PLAN, "i_dac": 126e-6})).run("unknown", periods=2)
+
+
 @pytest.mark.parametrize("name, value", [("c1", 0.0), ("e", 5.0), ("vos", 5.0), ("rho", 12.0), ("r_bit3", 0.0),
                                          ("i_bit5", 64.0)])
 def test_implausible_figure_stops_the_model(tmp_path, name, value):
