@@ -90,7 +90,7 @@ VSWAP  t_swap    0  0
 VCLR   t_clr     0  0
 
 * STEP is closed throughout, so the Cs plates sit at VMID and on the summing
-* node and no node of the channel floats at DC.
+* node and never float.
 RON0   t_on0     on0      1k
 RON1   t_on1     on1      1k
 RON2   t_on2     on2      1k

@@ -47,9 +47,10 @@ VEB    eb    0  2.0
 * ----------------------------------------------------------------------------
 * Controls, 1.2 V through 1 kOhm
 * ----------------------------------------------------------------------------
-* Code 63, CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and 1 of the first period,
-* under HOLD_CLR, so that Cs starts discharged at VMID as after every step and
-* no node floats at the operating point.
+* Code 63, CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and
+* 1 of the first period, under HOLD_CLR, so that Cs starts discharged at VMID
+* as after every step. INT_RST holds C1 and C2 at VRST for most of the first
+* two cycles while the supplies come up.
 VON    t_on      0  {vddl}
 VFIX   t_fix     0  {vddl}
 VLOA   t_lo_a    0  {vddl}
