@@ -16,6 +16,7 @@ module seq_tb;
   localparam real LIMIT_NA      = 100.0;      // residual limit
   localparam int  RECORD        = 1024;       // delivered pulses kept after a reset
   localparam int  START_WAIT    = 260;        // cycles, longer than any period
+  localparam real RESTART_TOLERANCE = 20e-6;  // V, droop of the held state before phase 2
   localparam int  RESET_LATENCY = 2;          // edges after RST_N rises that still find the logic in reset
   localparam real RESET_AT      = 3_700.0;    // ns after a clock edge, inside its half cycle
   localparam real RELEASE_AT    = 5_300.0;    // ns after a rising edge, in the high half
@@ -484,7 +485,9 @@ module seq_tb;
             fail("polarity", $sformatf("second phase of pulse %0d is %s like the first", pulses + 1,
                                        lead_name(hi_b)));
           if (restart_pulse) restarts = restarts + 1;
-          if (restart_pulse && (v_ctrl - cleared_v > 1e-12 || cleared_v - v_ctrl > 1e-12))
+          // The held state droops from the shorted value between HOLD_CLR's
+          // release and the second phase, 1.6 uV at typical
+          if (restart_pulse && (v_ctrl - cleared_v > RESTART_TOLERANCE || cleared_v - v_ctrl > RESTART_TOLERANCE))
             fail("correction restart", $sformatf("pulse %0d after reset found Cf shorted, second phase at %.6f mV, shorted %.6f mV",
                                                  pulses + 1, v_ctrl * 1e3, cleared_v * 1e3));
         end

@@ -37,7 +37,7 @@ module botquil_model_tb;
       .LOOP_EN       (loop_en[0]),
       .LEAD          (1'b0),
       .WIDTH         (width[7:0]),
-      .GAP           (8'd2),
+      .GAP           (8'd3),
       .RESET_CYCLES  (8'd1),
       .CORR_DELAY    (8'd2),
       .PERIOD        (period_cycles[7:0]),
@@ -144,8 +144,12 @@ module botquil_model_tb;
     stim_en  = (gap_period != 1);
     rst_n    = 1'b0;
     #(HALF);
-    model.set_state(start_mv * 1e-3);
     rst_n    = 1'b1;
+
+    // Reset shorts Cf until the first delivered pulse, so the start state
+    // is set once HOLD_CLR lets go
+    @(negedge hold_clr);
+    model.set_state(start_mv * 1e-3);
   end
 
 endmodule
