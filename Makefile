@@ -52,10 +52,11 @@ typical: all
 open-loop: all
 	signoff sim signoff/botquil.toml open_loop --corner typical --at skew=1
 
-# The smallest electrode series resistance at fast, skew +1: residual, largest
-# terminal voltage and largest device voltage
+# The smallest electrode series resistance at fast and typical, skew +1:
+# residual, the pads' charge, largest terminal and device voltage
 low-rs: all
-	signoff sim signoff/botquil.toml loop_low_rs --corner fast --at skew=1 --out build/signoff/low_rs
+	signoff sim signoff/botquil.toml loop_low_rs --corner fast --at skew=1 --out build/signoff/low_rs_fast
+	signoff sim signoff/botquil.toml loop_low_rs --corner typical --at skew=1 --out build/signoff/low_rs_typical
 
 # The loop model's figures at typical without mismatch, which the sequencer's
 # own bench reads

@@ -74,16 +74,17 @@ RW     e_mid  ea_pad  1meg
 
 * With the default reltol and trtol the time step runs at its 2 us limit into
 * the sense edge, and Newton then fails at any step after it. With trtol = 1
-* the pads' diodes stop the fast corner's time step as VDDH comes up, so
-* trtol is 3. A failed operating point ends the run, instead of ngspice's
-* fallback to a transient one.
+* the pads' diodes stop the fast corner's time step as VDDH comes up, and
+* with trtol = 3 at 2 us the slow corner's stops at the sense edge, so trtol
+* is 3 with steps of 1 us at most. A failed operating point ends the run,
+* instead of ngspice's fallback to a transient one.
 .options method=gear gmin=1e-15 reltol=1e-4 trtol=3
 .csparam high_level={vdd}
 
 .control
 optran 1 1 1 0 1u 0
 save v(ea) v(eb) v(vddl) v(xdut.off) i(vmeb)
-tran 0.1u 1160u 0 2u
+tran 0.1u 1160u 0 1u
 let iabs = abs(i(vmeb))
 let half = high_level / 2
 

@@ -7,9 +7,12 @@ by reading the plan alone (findings 15 to 17), a third time after the first
 transistor cut (findings 18 to 26), and a fourth time when the loop model and
 the sequencer's settings were added (findings 27 to 32). The fourth review
 read the sequencer, the model, the model bench and the sequencer's benches,
-and ran the model and the sequencer bench in Icarus, but no ngspice. The table below keeps each finding that
-held, its severity, what was done and the test or run that covers it. "Open"
-names the row of signoff/pending that holds it.
+and ran the model and the sequencer bench in Icarus, but no ngspice. A fifth
+review read and ran the landed channel (findings 33 to 47). Finding 45, the
+drawn array's vias and shields, belongs to the drawn measurement core and is
+listed in signoff/pending. The table below keeps each finding that held, its
+severity, what was done and the test or run that covers it. "Open" names the
+row of signoff/pending that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +256,119 @@ names the row of signoff/pending that holds it.
      - The project's own text uses 4P/(g T).
      - The model bench prints the settled pair (state_a_mv, state_b_mv),
        about 0.52 V apart at typical.
+   * - 33
+     - No bench put a pad on EA and EB. The kit's analog pad conducts into
+       VDDH once the pad is above it, and at small Rs the second phase's
+       low-side terminal stays above VDDH for much of the phase, so that
+       charge bypasses the sink and the replica.
+     - serious
+     - sg13g2_IOPadAnalog on EA and EB (iovdd on VDDH, iovss on VSS, core on
+       padres) with 10 pF of bond pad and lead in the loop, loop_offset,
+       loop_step, open_loop, low-Rs, bridge_onset, power and compliance
+       benches. Each loop run prints the charge that each pad carries over
+       the last pair (pad_a_pc, pad_b_pc, pad_charge_pc).
+     - loop at every corner and skew; make low-rs at fast and typical
+       (README).
+   * - 34
+     - The loop deck and four benches put 1e13 Ohm from every node to ground,
+       which drew 0.68 pA from the hold node and hid junction leakage into
+       SUM.
+     - serious
+     - No shunt in any deck. Operating points come from nodesets, .ic on the
+       nodes that float at t = 0 and gmin, and ngspice's fallback to a
+       transient operating point is refused (optran), so a failed operating
+       point ends the run. The model decks carry the summing node's droop.
+     - Every deck; the model's droop figure.
+   * - 35
+     - The bridge leakage row at slow came from an operating point that did
+       not converge, and added three device currents.
+     - serious
+     - One converged operating point for both phases and the open bridge,
+       and the terminal current itself as the figure.
+     - bridge bench at every corner and crossing (bridge_leakage).
+   * - 36
+     - One mismatch seed was not one chip: the block decks ordered their
+       devices differently, so e, a and rho described one amplifier and vos
+       and a0 another.
+     - serious
+     - The model decks hold the channel's analog blocks first and in the top
+       level's order, and the loop deck holds the channel first, so a seed
+       draws the same devices in both. The code step runs on transistors at
+       two seeds against the model for the same seeds.
+     - Model bench; loop_step_agreement.
+   * - 37
+     - The model used one DAC copy ratio, measured at code 63, for every code.
+     - minor
+     - The copy ratio of each bit is measured and used.
+     - Model bench parameters (r_bit0 to r_bit5); tests/test_model.py.
+   * - 38
+     - The step and gap rows repeated the settled residual, and no run
+       checked the model's first pair after a step.
+     - serious
+     - The model carries the summing node's droop. The gap row judges the
+       first pair after the gap, model_step_first judges the first pair after
+       steps from 10 to 63 and from 63 to 1, and loop_step compares the
+       transistor step with the model pair by pair.
+     - model_gap_residual, model_step_first, loop_step_agreement.
+   * - 39
+     - The model tests set C1 = C2, vos = 0 and rho < 1, so a swap or a
+       dropped term passed, and a repeated or implausible figure was taken.
+     - minor
+     - Test figures with C1 and C2 unequal, vos non-zero and rho above 1. The
+       model refuses a missing, repeated, unknown or implausible figure.
+     - tests/test_model.py.
+   * - 40
+     - A reset reversed Cf with no pulse delivered and un-shorted it with
+       LOOP_EN low.
+     - serious
+     - Reset shorts Cf (HOLD_CLR) and sets the lead and CF_SWAP together.
+       HOLD_CLR holds until cycle RESET_CYCLES + 1 of the first period that
+       delivers a pulse with LOOP_EN high, so the correction restarts from
+       zero.
+     - seq_bench: resets in nine states, 6000 cycles of random STIM_EN,
+       LOOP_EN and RST_N (sequencer_bench).
+   * - 41
+     - LO_A opened and LO_B closed on one edge at the default gap, and
+       CF_FLOAT fell on the edge that raised INT_RST at the shortest period.
+     - minor
+     - Break before make by one cycle: GAP is 3 or more (interphase gap
+       60 us), CF_FLOAT rises one cycle after SC_STEP falls, and the shortest
+       period grows by two cycles.
+     - seq_bench rule on every edge for the bridge and SC controls.
+   * - 42
+     - RST_N had no synchronizer.
+     - minor
+     - Two-flop synchronizer, asynchronous assert, synchronous release.
+       Cycle 0 starts on the third rising edge after release.
+     - seq_flow slacks and gate-level reset test; seq_bench reset latency.
+   * - 43
+     - Three of the stress figures were partly measurement: the solver's
+       error at reltol 1e-3, the onset bench's own 2 kOhm drive, a source
+       named where the device has DB. The shifter's input pair saw 3.638 V.
+     - serious
+     - Stress figures at reltol 1e-5 in the short benches from device lists
+       read from the netlists (botquil/stress.py), each printed with its
+       device and terminal pair. The onset bench is driven by the channel's
+       own shifters through kit buffers, and the shifter's input by a kit
+       buffer. The input pair hangs under cascodes gated by VDDH. The rows
+       still miss by 3 to 33 mV and are out of reach with their records.
+     - lshift_stress, bridge_onset_stress, channel_device_stress and their
+       crossings.
+   * - 44
+     - Every rail-to-rail gate holds VDDH, 3.6 V at fast, against the 3.3 V
+       of the kit's process specification.
+     - minor
+     - Stated in the datasheet's absolute ratings.
+     - Datasheet.
+   * - 46
+     - The noise estimate left out the kT/C noise sampled on Cs.
+     - minor
+     - The estimate includes it.
+     - Datasheet noise section.
+   * - 47
+     - The loop runs took 485 to 526 CPU s.
+     - minor
+     - The sequencer's clock is an event source with a breakpoint at each
+       event, which removes the analog clock's time steps, so a loop run with
+       the pads takes less than before without them.
+     - channel_cpu_s; the CPU total printed by .ci/run.

@@ -538,8 +538,9 @@ Cause
    floor.
 
 Fix
-   trtol = 3, because the default trtol runs into the sense edge at 2 us
-   steps.
+   trtol = 3 with steps of 1 us at most. At trtol = 3 with 2 us steps the
+   slow corner's step collapsed at the sense edge instead (678 us), and at
+   trtol = 2 the typical corner's (744 us).
 
 31. Phase-margin and noise benches singular without a shunt
 -----------------------------------------------------------
