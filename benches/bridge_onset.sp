@@ -122,10 +122,11 @@ CW     e_mid e_cw 100n
 RW     e_mid e_cw 1meg
 VCW    e_cw pad_a {drift}
 
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
 * gmin at 1e-13: at 1e-15 and 1e-14 the typical run stopped as the first low
-* side closed, and at the default 1e-12 its operating point failed. At
-* slow_cold_high the operating point fails at 1e-13 and below, and the post
-* script then voids the run.
+* side closed, and at the default 1e-12 the typical operating point failed.
 .options method=gear reltol=1e-5 gmin=1e-13
 .csparam t_on2     = {t_on2}
 .csparam t_open1   = {t_off1 + 5n}
@@ -133,14 +134,41 @@ VCW    e_cw pad_a {drift}
 .csparam t_lo2     = {t_lo2}
 .csparam t_stop    = {t_stop}
 
-* Without a shunt the open electrode, the wells, SINK and the open low-side
-* gates start from these, and each shifter from its idle state (input low)
-.nodeset v(ea)={vdd/2} v(eb)={vdd/2} v(pad_a)={vdd/2} v(pad_b)={vdd/2}
-.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd} v(sink)=0.1 v(sink_br)=0.1
-.nodeset v(xdut.gla)=0.1 v(xdut.glb)=0.1 v(xdut.lan)={vdd} v(xdut.lbn)={vdd}
-.nodeset v(xls_lo_a.hold)=0 v(xls_lo_b.hold)=0 v(xls_hi_a.hold)=0 v(xls_hi_b.hold)=0
-.nodeset v(xls_lo_a.hold_n)={vdd} v(xls_lo_b.hold_n)={vdd} v(xls_hi_a.hold_n)={vdd}
-.nodeset v(xls_hi_b.hold_n)={vdd}
+* The electrode floats with the bridge open, and only femtoamperes of leakage
+* set its level, so Newton fails at the cold corners without a start. EA is
+* held at 1.2 V for the operating point, where the open bridge's leakage keeps
+* it for far longer than this run, and EB, the pads and the electrode chain
+* follow it through Cw. SINK sits between EA and EB on the open low sides'
+* leakage, and the gates of those switches follow SINK.
+.ic v(ea)=1.2
+.nodeset v(sink)=1.25 v(sink_br)=1.25 v(xdut.gla)=1.25 v(xdut.glb)=1.25
+.nodeset v(xdut.wa)={vdd} v(xdut.wb)={vdd} v(xdut.lan)={vdd} v(xdut.lbn)={vdd}
+
+* Shifters idle, input low
+.nodeset v(xls_lo_a.in_n)={vddl} v(xls_lo_a.cas)=0 v(xls_lo_a.hold)=0
++        v(xls_lo_a.hold_n)={vdd} v(xls_lo_a.out_b)={vdd} v(xls_lo_a.outn_b)=0
+.nodeset v(xls_lo_b.in_n)={vddl} v(xls_lo_b.cas)=0 v(xls_lo_b.hold)=0
++        v(xls_lo_b.hold_n)={vdd} v(xls_lo_b.out_b)={vdd} v(xls_lo_b.outn_b)=0
+.nodeset v(xls_hi_a.in_n)={vddl} v(xls_hi_a.cas)=0 v(xls_hi_a.hold)=0
++        v(xls_hi_a.hold_n)={vdd} v(xls_hi_a.out_b)={vdd} v(xls_hi_a.outn_b)=0
+.nodeset v(xls_hi_b.in_n)={vddl} v(xls_hi_b.cas)=0 v(xls_hi_b.hold)=0
++        v(xls_hi_b.hold_n)={vdd} v(xls_hi_b.out_b)={vdd} v(xls_hi_b.outn_b)=0
+.nodeset v(xls_dac_on0.in_n)={vddl} v(xls_dac_on0.cas)=0 v(xls_dac_on0.hold)=0
++        v(xls_dac_on0.hold_n)={vdd} v(xls_dac_on0.out_b)={vdd} v(xls_dac_on0.outn_b)=0
+.nodeset v(xls_dac_on1.in_n)={vddl} v(xls_dac_on1.cas)=0 v(xls_dac_on1.hold)=0
++        v(xls_dac_on1.hold_n)={vdd} v(xls_dac_on1.out_b)={vdd} v(xls_dac_on1.outn_b)=0
+.nodeset v(xls_dac_on2.in_n)={vddl} v(xls_dac_on2.cas)=0 v(xls_dac_on2.hold)=0
++        v(xls_dac_on2.hold_n)={vdd} v(xls_dac_on2.out_b)={vdd} v(xls_dac_on2.outn_b)=0
+.nodeset v(xls_dac_on3.in_n)={vddl} v(xls_dac_on3.cas)=0 v(xls_dac_on3.hold)=0
++        v(xls_dac_on3.hold_n)={vdd} v(xls_dac_on3.out_b)={vdd} v(xls_dac_on3.outn_b)=0
+.nodeset v(xls_dac_on4.in_n)={vddl} v(xls_dac_on4.cas)=0 v(xls_dac_on4.hold)=0
++        v(xls_dac_on4.hold_n)={vdd} v(xls_dac_on4.out_b)={vdd} v(xls_dac_on4.outn_b)=0
+.nodeset v(xls_dac_on5.in_n)={vddl} v(xls_dac_on5.cas)=0 v(xls_dac_on5.hold)=0
++        v(xls_dac_on5.hold_n)={vdd} v(xls_dac_on5.out_b)={vdd} v(xls_dac_on5.outn_b)=0
+.nodeset v(xls_fix.in_n)={vddl} v(xls_fix.cas)=0 v(xls_fix.hold)=0
++        v(xls_fix.hold_n)={vdd} v(xls_fix.out_b)={vdd} v(xls_fix.outn_b)=0
+.nodeset v(xls_var.in_n)={vddl} v(xls_var.cas)=0 v(xls_var.hold)=0
++        v(xls_var.hold_n)={vdd} v(xls_var.out_b)={vdd} v(xls_var.outn_b)=0
 
 .control
 save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea)
@@ -162,6 +190,8 @@ save @n.xdut.xm1.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_pmos[idb] @n.xdut.xm1.n
 save @n.xdut.xm6.nsg13_hv_pmos[ids] @n.xdut.xm6.nsg13_hv_pmos[idb] @n.xdut.xm6.nsg13_hv_pmos[isb]
 save @n.xdut.xm2.nsg13_hv_pmos[ids] @n.xdut.xm2.nsg13_hv_pmos[idb] @n.xdut.xm2.nsg13_hv_pmos[isb]
 save @n.xdut.xm9.nsg13_hv_pmos[ids] @n.xdut.xm9.nsg13_hv_pmos[idb] @n.xdut.xm9.nsg13_hv_pmos[isb]
+* No transient operating point: a failed one ends the run
+optran 1 1 1 0 1u 0
 tran 2n $&t_stop 0 0.5u
 
 * Electrode terminals
