@@ -125,8 +125,8 @@ VCW    e_cw pad_a {drift}
 * ----------------------------------------------------------------------------
 * Operating point
 * ----------------------------------------------------------------------------
-* gmin at 1e-13: at 1e-15 and 1e-14 the typical run stopped as the first low
-* side closed, and at the default 1e-12 the typical operating point failed.
+* gmin at 1e-13. At 1e-14 and 1e-15 a typical run stopped as the first low
+* side closed.
 .options method=gear reltol=1e-5 gmin=1e-13
 .csparam t_on2     = {t_on2}
 .csparam t_open1   = {t_off1 + 5n}
