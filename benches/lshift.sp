@@ -68,7 +68,7 @@ XL19   vddl vddh vss vss off  load19_p load19_n  botquil_lshift
 .control
 save v(in) v(out) v(out_n) v(off) v(vddl) i(vmh) i(vml) i(vms)
 + v(vddh_dut) v(vddh_sense) v(vddl_dut) v(vss)
-+ v(xdut.cas) v(xdut.cas_n) v(xdut.in_r) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.out_b) v(xdut.outn_b) v(xdut.nor_p)
++ v(xdut.cas) v(xdut.cas_n) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.out_b) v(xdut.outn_b) v(xdut.nor_p)
 + v(xsense.nc1) v(xsense.nc2) v(xsense.pb) v(xsense.pc1) v(xsense.ref) v(xsense.x) v(xsense.xb)
 + v(xsense.xc) v(xsense.xm)
 * A 1 us step limit gives the delays and stress of a 2 ns one, in a tenth of the time.
@@ -131,7 +131,7 @@ meas tran window_outn_v min v(out_n) from=$&window_start to=$&window_end
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(in) v(off) v(out) v(out_n) v(vddh_dut) v(vddh_sense) v(vddl) v(vddl_dut) v(vss)
-+ v(xdut.cas) v(xdut.cas_n) v(xdut.in_r) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.nor_p) v(xdut.out_b) v(xdut.outn_b)
++ v(xdut.cas) v(xdut.cas_n) v(xdut.hold) v(xdut.hold_n) v(xdut.in_n) v(xdut.nor_p) v(xdut.out_b) v(xdut.outn_b)
 + v(xsense.nc1) v(xsense.nc2) v(xsense.pb) v(xsense.pc1) v(xsense.ref) v(xsense.x) v(xsense.xb)
 + v(xsense.xc) v(xsense.xm)
 

@@ -3,15 +3,9 @@
 * ============================================================================
 .subckt botquil_lshift VDDL VDDH VSS IN OFF OUT OUT_N
 
-* Input filter
-* A kit buffer's edge of well under 100 ps made XM3 inject its channel charge
-* into the latch, so the inner input is slowed to about 1 ns.
-XR1  IN      in_r    VSS         rhigh        w=0.5u l=20u        ; about 50 kOhm
-XC4  in_r    VSS                 cap_cmim     w=2u   l=2u         ; 6 fF, with the gates about 1 ns
-
 * Input inverter
-XM1  in_n    in_r    VDDL   VDDL sg13_lv_pmos w=0.3u l=1u    ng=1 ; long against leakage at 85 C
-XM2  in_n    in_r    VSS    VSS  sg13_lv_nmos w=0.3u l=1u    ng=1 ; long against leakage at 85 C
+XM1  in_n    IN      VDDL   VDDL sg13_lv_pmos w=0.3u l=1u    ng=1 ; long against leakage at 85 C
+XM2  in_n    IN      VSS    VSS  sg13_lv_nmos w=0.3u l=1u    ng=1 ; long against leakage at 85 C
 XC1  in_n    VSS                 cap_cmim     w=3u   l=3u         ; 14 fF damps feed-through under VSS
 
 * Latch
@@ -22,7 +16,7 @@ XC1  in_n    VSS                 cap_cmim     w=3u   l=3u         ; 14 fF damps 
 * about VDDH - 0.9 V and a gate kicked under VSS by the input edge never faces
 * a latch node at VDDH. A cascode gated by VDDL floats its lower node when
 * VDDL is lost, and the falling gate kicked that node 0.2 V under VSS.
-XM3  cas_n   in_r    VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; beats XM5 at 1.08 V gate drive
+XM3  cas_n   IN      VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; beats XM5 at 1.08 V gate drive
 XM4  cas     in_n    VSS    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; beats XM6 at 1.08 V gate drive
 XM18 hold_n  VDDH    cas_n  VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; full gate drive, as wide as XM3
 XM19 hold    VDDH    cas    VSS  sg13_hv_nmos w=1u   l=0.45u ng=1 ; full gate drive, as wide as XM4
@@ -30,10 +24,6 @@ XM5  hold_n  hold    VDDH   VDDH sg13_hv_pmos w=0.3u l=2u    ng=1 ; weak so a 1.
 XM6  hold    hold_n  VDDH   VDDH sg13_hv_pmos w=0.3u l=2u    ng=1 ; weak so a 1.08 V input flips it
 XC2  hold    VSS                 cap_cmim     w=8u   l=8u         ; 96 fF holds the kick to 30 mV
 XC3  hold_n  VSS                 cap_cmim     w=8u   l=8u         ; 96 fF holds the kick to 30 mV
-* A latch node about to rise is lifted by its own side's input before the
-* other node falls and couples it down.
-XCF1 in_n    hold_n              cap_cmim     w=1.6u l=1.6u       ; 4 fF, about 3.6 / 1.32 times the pmos gate-drain capacitance
-XCF2 in_r    hold                cap_cmim     w=1.6u l=1.6u       ; 4 fF, as XCF1
 
 * Output drivers
 XM7  out_b   hold    VSS    VSS  sg13_hv_nmos w=0.3u l=0.45u ng=1 ; small, drives one 6 fF driver
