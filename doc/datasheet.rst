@@ -85,7 +85,9 @@ control inputs are driven by the sequencer through kit buffers.
      - analog
      - inout
      - electrode terminals, 0 V to VDDH, and up to VDDH + 0.42 V while the
-       charge on Cw drives the second phase
+       charge on Cw drives the second phase. Each leaves the chip through
+       the kit's analog pad sg13g2_IOPadAnalog (iovdd on VDDH, iovss on VSS,
+       the channel on padres behind the secondary protection, about 0.6 kOhm)
    * - DAC_ON[5:0]
      - digital, VDDL
      - in
@@ -126,7 +128,8 @@ STIM_EN and LOOP_EN.
    * - RST_N
      - in
      -
-     - asynchronous reset, active low, asserted between pulses only
+     - reset, active low, asserted asynchronously and released through a
+       two-flop synchronizer; asserted between pulses only
    * - CODE[5:0]
      - in
      -
@@ -149,8 +152,8 @@ STIM_EN and LOOP_EN.
      - phase width in cycles, 1 to 10
    * - GAP[7:0]
      - in
-     - 2
-     - cycles between the two sink windows, 2 or more
+     - 3
+     - cycles between the two sink windows, 3 or more
    * - RESET_CYCLES[7:0]
      - in
      - 1
@@ -162,8 +165,8 @@ STIM_EN and LOOP_EN.
    * - PERIOD[7:0]
      - in
      - 100
-     - cycles per period, more than RESET_CYCLES + 2 WIDTH + GAP +
-       CORR_DELAY + 5
+     - cycles per period, at least RESET_CYCLES + 2 WIDTH + GAP +
+       CORR_DELAY + 8
    * - SETTING_ERROR
      - out
      -
@@ -210,6 +213,35 @@ otherwise.
      - 85 C
      - bcs
 
+The absolute ratings below hold for every device of the channel. Every
+sg13_hv gate switched from rail to rail holds the whole of VDDH for as long
+as it is driven, 3.6 V at the top of the supply range, while the kit's
+process specification (sections on the HV-NMOS and HV-PMOS) gives 3.3 V as
+the largest VGS at 27 C for its rated lifetime. The supply range of the
+specification sets this, and the gate oxide's lifetime at 3.6 V is not
+characterised here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Rating
+     - Value
+     - Note
+   * - VDDH
+     - 3.6 V
+     - every rail-to-rail sg13_hv gate holds VDDH, over the kit's 3.3 V VGS
+   * - VDDL
+     - 1.32 V
+     - sg13_lv logic and the shifters' input inverters
+   * - EA, EB
+     - VSS - 0.3 V to VDDH + 0.3 V
+     - the pad's diodes and clamps conduct beyond these
+   * - Device voltage, any two terminals
+     - 3.6 V
+     - exceeded by 3 to 35 mV for a few nanoseconds at switching edges at
+       VDDH = 3.6 V (section 6)
+
 Unequal widths come from one clock cycle of every cathodic phase (skew +1)
 or of every anodic phase (skew -1) lengthened by 2 us, 1 % of a phase.
 Residual is the electrode current averaged over a pair of periods,
@@ -221,14 +253,16 @@ cathodic positive, printed as its magnitude.
 A period is 100 cycles of the 20 us clock. INT_RST resets C1 and C2 in cycle
 0. The low side of the first phase closes in cycle 1, the sink draws the
 first phase in cycles 2 to 11 together with the high side, and the replica
-charges C1. After a gap of two cycles the second phase runs in cycles 14 to
-23 with the correction CORR_VAR, and the replica charges C2. SC_SAMPLE in
-cycle 25 places Cs across the integrators, SC_STEP in cycle 27 moves its
-charge onto Cf, and Cf is floated, reversed and reconnected in cycles 28 to
-30. The held output of the amplifier then sets the next pulse's second-phase
-correction. The lead toggles, and the SC step and the reversal run, only in
-periods that delivered a pulse, so the lead and Cf's orientation always move
-together.
+charges C1. The first low side opens on the edge that starts cycle 13, the
+whole bridge is open in cycle 13, and the second low side closes in cycle 14,
+so no two bridge controls change on one edge. The second phase runs in
+cycles 15 to 24 with the correction CORR_VAR, and the replica charges C2.
+SC_SAMPLE in cycle 26 places Cs across the integrators, SC_STEP in cycle 28
+moves its charge onto Cf, and Cf is floated in cycles 30 to 32 and reversed
+on the edge that starts cycle 31. The held output of the amplifier then sets
+the next pulse's second-phase correction. The lead toggles, and the SC step
+and the reversal run, only in periods that delivered a pulse, so the lead
+and Cf's orientation always move together.
 
 The loop of one period is, in voltages,
 v(k+1) = -rho (v(k) + a (V1 - V2) + e), with v = VCTRL - VMID. Its gain per
@@ -239,17 +273,21 @@ charge) is cancelled over each pair of periods, and the settled state
 alternates between two values about 4P/(g T) apart.
 
 Settings that break a rule (a zero width, a width over 10 cycles, a gap
-under 2 cycles, no integrator reset, a correction delay under 2 cycles, or a
-period too short for the SC cycles) are refused. SETTING_ERROR is then high,
-and no pulse is delivered until valid settings are taken at a period start.
-The integrators' swing and the loop gain are sized for 10-cycle phases at
-full scale, which sets the largest width.
+under 3 cycles, no integrator reset, a correction delay under 2 cycles, or a
+period too short for the SC cycles and one idle cycle after them) are
+refused. SETTING_ERROR is then high, and no pulse is delivered until valid
+settings are taken at a period start. The integrators' swing and the loop
+gain are sized for 10-cycle phases at full scale, which sets the largest
+width.
 
-RST_N is asynchronous. Asserted inside a pulse it cuts the pulse and leaves
-the charge of its first phase on Cw, which the loop does not see, so RST_N
-is asserted between pulses only. A reset while CF_SWAP is high reverses Cf
-without floating it. The state after any reset is a start error, which the
-loop removes by a share L each period.
+RST_N is asserted asynchronously and released through a two-flop
+synchronizer, so cycle 0 starts on the third rising clock edge after RST_N
+rises. A reset shorts Cf through HOLD_CLR and clears the lead and CF_SWAP
+together. HOLD_CLR stays asserted until the edge that starts cycle
+RESET_CYCLES + 1 of the first period that delivers a pulse with LOOP_EN
+high, so the correction restarts from zero at that pulse. Asserted inside a
+pulse, RST_N cuts the pulse and leaves the charge of its first phase on Cw,
+which the loop does not see, so RST_N is asserted between pulses only.
 
 6 Electrical characteristics
 ============================
@@ -832,7 +870,8 @@ transient, so the correction's noise is an estimate from .noise of the
 amplifier in hold with Cf, driving the correction sink in its second-phase
 state (correction_noise, signoff sim of commit 1e86e49, 2026-12-23,
 extracted array). The current noise is weighted by the 200 us window of a phase.
-The estimate leaves out the kT/C noise sampled at each step.
+The kT/C noise sampled on Cs at each step is not in .noise and is added by
+hand in the last row.
 
 .. list-table::
    :header-rows: 1
@@ -858,6 +897,15 @@ The estimate leaves out the kT/C noise sampled at each step.
      - 7.5
      - 7.3
      - 7.8
+   * - kT/C on Cs at each step, referred to VCTRL by Cs/Cf = 22, rms (uV, hand estimate)
+     - 447
+     - 411
+     - 489
+
+The kT/C noise of Cs (10 pF) is 20 uV rms at 27 C, and Cs/Cf carries it to
+VCTRL as 0.45 mV rms at every step, about twice the .noise figure. Through g
+(5.1 uA/V) over a 200 us phase that is 0.46 pC rms, about 0.12 nA rms over
+a pair, and the loop removes it in the periods after as any start error.
 
 Most of the charge noise is flicker noise of the bias chain that feeds the
 correction tails. At fast the leakage shot noise of the switches on the
