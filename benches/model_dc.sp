@@ -1,27 +1,41 @@
 * model_dc: sink, replica, correction, integrators and amplifier of the channel
-.include $ROOT/spice/botquil.spice
 
 * ----------------------------------------------------------------------------
-* Channel
+* Channel blocks
 * ----------------------------------------------------------------------------
-* The channel is the first device, so a mismatch seed gives it the same draw
-* here as in every other deck that places it first.
-XDUT   vddh vddl 0 iref ea eb on0 on1 on2 on3 on4 on5 fix var hi_a hi_b
-+      lo_a lo_b rep_1 rep_2 int_rst sample step float swap clr botquil
+* The analog blocks of botquil, copied line for line and placed first. The
+* channel holds them first too, ahead of its level shifters, so a mismatch
+* seed draws the same devices here as in the whole-channel decks.
+XBIAS   VDDH VSS IREF vb vcas vmid vrst ibamp ibcor botquil_bias
+XARRAY  VSS vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
+XCAS    VDDH VSS b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
+XCSINK  VDDH VSS sink vctrl vmid ibcor vcas fix var botquil_csink
+XBRIDGE VDDH VSS EA EB sink ha_n hb_n la lb botquil_bridge
+XREP    VDDH VSS repout vb vcas vctrl vmid ibcor on0 on1 on2 on3 on4 on5 fix var botquil_replica
+XINTEG  VDDH VSS repout v1 v2 vrst rep1 rep2 rst botquil_integ
+XAMP    VDDH VSS vmid sum vctrl ibamp botquil_erramp
+XSCINT  VDDH VSS v1 v2 vmid sum vctrl sample step float swap clr botquil_scint
+XCW1    vctrl VSS cparasitic C=60f
+XCW2    sink  VSS cparasitic C=80f
+XCW3    vmid  VSS cparasitic C=60f
+XCW5    vcas  VSS cparasitic C=60f
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-* The run starts from zero with the supplies and the reference ramped in
-* tramp, so no operating point is solved. At the slow corner the kit's
-* junctions alone leave the operating point without a solution, and ngspice
-* falls back to a transient one. Each state below is a stretch of the same
-* transient, read at its end.
+* The run starts from zero with the supplies, the reference, the electrode
+* terminals and the controls that are high ramped in tramp, so no operating
+* point is solved. A terminal held at 2 V from the start forward-biased the
+* bridge's wells and isolation under the dead supply, and the solver stopped
+* at 3 us on one mismatch seed. At the slow
+* corner the kit's junctions alone leave the operating point without a
+* solution, and ngspice falls back to a transient one. Each state below is a
+* stretch of the same transient, read at its end.
 .param tramp = 10u
-VDDH   vddh 0  PWL(0 0 {tramp} {vdd})
-VDDL   vddl 0  PWL(0 0 {tramp} {vddl})
-IREF   vddh iref  PWL(0 0 {tramp} 2u)
-RIREF  vddh iref  100meg
+VSS    VSS  0  0
+VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
+IREF   VDDH IREF  PWL(0 0 {tramp} 2u)
+RIREF  VDDH IREF  100meg
 
 * ----------------------------------------------------------------------------
 * Electrode terminals and probes
@@ -34,12 +48,12 @@ RIREF  vddh iref  100meg
 * the amplifier itself drives VCTRL to VMID + vos + VSET. VSET runs up to
 * 1.2 V from 80 us and then down to -1.2 V in steps of 0.1 V held 5 us each,
 * from 1.2 V at 140 us to -1.2 V at 260 us.
-VEA    ea    0  2.0
-VEB    eb    0  2.0
-BP1    p1    0  V = v(xdut.vrst)
-BP2    p2    0  V = v(xdut.vrst)
-VP1    xdut.v1  p1  PWL(0 0 40u 0 60u 50m)
-VP2    xdut.v2  p2  PWL(0 0 40u 0 60u 50m)
+VEA    EA    0  PWL(0 0 {tramp} 2.0)
+VEB    EB    0  PWL(0 0 {tramp} 2.0)
+BP1    p1    0  V = v(vrst)
+BP2    p2    0  V = v(vrst)
+VP1    v1    p1  PWL(0 0 40u 0 60u 50m)
+VP2    v2    p2  PWL(0 0 40u 0 60u 50m)
 VSET   vset  0  PWL(0 0 80u 0 81u 0.1 85u 0.1 86u 0.2 90u 0.2 91u 0.3 95u 0.3 96u 0.4 100u 0.4
 + 101u 0.5 105u 0.5 106u 0.6 110u 0.6 111u 0.7 115u 0.7 116u 0.8 120u 0.8 121u 0.9 125u 0.9 126u
 + 1 130u 1 131u 1.1 135u 1.1 136u 1.2 140u 1.2 141u 1.1 145u 1.1 146u 1 150u 1 151u 0.9 155u 0.9
@@ -48,14 +62,16 @@ VSET   vset  0  PWL(0 0 80u 0 81u 0.1 85u 0.1 86u 0.2 90u 0.2 91u 0.3 95u 0.3 96
 + 210u -0.2 211u -0.3 215u -0.3 216u -0.4 220u -0.4 221u -0.5 225u -0.5 226u -0.6 230u -0.6 231u
 + -0.7 235u -0.7 236u -0.8 240u -0.8 241u -0.9 245u -0.9 246u -1 250u -1 251u -1.1 255u -1.1
 + 256u -1.2 260u -1.2)
-BSUM   xdut.sum 0   V = v(xdut.vctrl) - v(vset)
+BSUM   sum   0  V = v(vctrl) - v(vset)
 
 * ----------------------------------------------------------------------------
-* Controls, 1.2 V through 1 kOhm
+* Controls, VDDH level through 1 kOhm
 * ----------------------------------------------------------------------------
-* Code 63 is on from the start with the steering open. CORR_VAR and REP_2
-* are on from 70 us for the VSET sweep. From tstates each state below is
-* held for tstate.
+* The block controls are driven where the channel's level shifters drive
+* them, so HA_N and HB_N are high while the high sides are open. Code 63 is
+* on from the start with the steering open. CORR_VAR and REP_2 are on from
+* 70 us for the VSET sweep. From tstates each state below is held for
+* tstate.
 *
 * State  Code  Controls
 *   0     63   REP_1
@@ -67,50 +83,50 @@ BSUM   xdut.sum 0   V = v(xdut.vctrl) - v(vset)
 .param tstate  = 20u
 .param tedge   = 20n
 
-VON0   t_on0   0  PWL(0 {vddl} {tstates+7*tstate} {vddl} {tstates+7*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
-VON1   t_on1   0  PWL(0 {vddl} {tstates+6*tstate} {vddl} {tstates+6*tstate+tedge} 0 {tstates+8*tstate} 0 {tstates+8*tstate+tedge} {vddl})
-VON2   t_on2   0  PWL(0 {vddl} {tstates+5*tstate} {vddl} {tstates+5*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
-VON3   t_on3   0  PWL(0 {vddl} {tstates+4*tstate} {vddl} {tstates+4*tstate+tedge} 0 {tstates+9*tstate} 0 {tstates+9*tstate+tedge} {vddl})
-VON4   t_on4   0  PWL(0 {vddl} {tstates+3*tstate} {vddl} {tstates+3*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
-VON5   t_on5   0  PWL(0 {vddl} {tstates+2*tstate} {vddl} {tstates+2*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
-VFIX   t_fix   0  PWL(0 0 {tstates+1*tstate} 0 {tstates+1*tstate+tedge} {vddl} {tstates+2*tstate} {vddl} {tstates+2*tstate+tedge} 0)
-VREP1  t_rep_1 0  PWL(0 0 {tstates} 0 {tstates+tedge} {vddl} {tstates+10*tstate} {vddl} {tstates+10*tstate+tedge} 0)
-VREP2  t_rep_2 0  PWL(0 0 70u 0 {70e-6+tedge} {vddl} {tstates} {vddl} {tstates+tedge} 0
-+                     {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vddl})
-VVAR   t_var   0  PWL(0 0 70u 0 {70e-6+tedge} {vddl} {tstates} {vddl} {tstates+tedge} 0)
-VLOA   t_lo_a  0  {vddl}
-VSTEP  t_step  0  {vddl}
-VHIA   t_hi_a  0  0
-VHIB   t_hi_b  0  0
-VLOB   t_lo_b  0  0
-VRST   t_int_rst 0  0
-VSAMP  t_sample  0  0
-VFLT   t_float   0  0
-VSWAP  t_swap    0  0
-VCLR   t_clr     0  0
+VON0   t_on0    0  PWL(0 0 {tramp} {vdd} {tstates+7*tstate} {vdd} {tstates+7*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vdd})
+VON1   t_on1    0  PWL(0 0 {tramp} {vdd} {tstates+6*tstate} {vdd} {tstates+6*tstate+tedge} 0 {tstates+8*tstate} 0 {tstates+8*tstate+tedge} {vdd})
+VON2   t_on2    0  PWL(0 0 {tramp} {vdd} {tstates+5*tstate} {vdd} {tstates+5*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vdd})
+VON3   t_on3    0  PWL(0 0 {tramp} {vdd} {tstates+4*tstate} {vdd} {tstates+4*tstate+tedge} 0 {tstates+9*tstate} 0 {tstates+9*tstate+tedge} {vdd})
+VON4   t_on4    0  PWL(0 0 {tramp} {vdd} {tstates+3*tstate} {vdd} {tstates+3*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vdd})
+VON5   t_on5    0  PWL(0 0 {tramp} {vdd} {tstates+2*tstate} {vdd} {tstates+2*tstate+tedge} 0 {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vdd})
+VFIX   t_fix    0  PWL(0 0 {tstates+1*tstate} 0 {tstates+1*tstate+tedge} {vdd} {tstates+2*tstate} {vdd} {tstates+2*tstate+tedge} 0)
+VREP1  t_rep1   0  PWL(0 0 {tstates} 0 {tstates+tedge} {vdd} {tstates+10*tstate} {vdd} {tstates+10*tstate+tedge} 0)
+VREP2  t_rep2   0  PWL(0 0 70u 0 {70e-6+tedge} {vdd} {tstates} {vdd} {tstates+tedge} 0
++                      {tstates+10*tstate} 0 {tstates+10*tstate+tedge} {vdd})
+VVAR   t_var    0  PWL(0 0 70u 0 {70e-6+tedge} {vdd} {tstates} {vdd} {tstates+tedge} 0)
+VLA    t_la     0  PWL(0 0 {tramp} {vdd})
+VSTEP  t_step   0  PWL(0 0 {tramp} {vdd})
+VHAN   t_ha_n   0  PWL(0 0 {tramp} {vdd})
+VHBN   t_hb_n   0  PWL(0 0 {tramp} {vdd})
+VLB    t_lb     0  0
+VRST   t_rst    0  0
+VSAMP  t_sample 0  0
+VFLT   t_float  0  0
+VSWAP  t_swap   0  0
+VCLR   t_clr    0  0
 
 * STEP is closed throughout, so the Cs plates sit at VMID and on the summing
 * node and never float.
-RON0   t_on0     on0      1k
-RON1   t_on1     on1      1k
-RON2   t_on2     on2      1k
-RON3   t_on3     on3      1k
-RON4   t_on4     on4      1k
-RON5   t_on5     on5      1k
-RFIX   t_fix     fix      1k
-RVAR   t_var     var      1k
-RREP1  t_rep_1   rep_1    1k
-RREP2  t_rep_2   rep_2    1k
-RLOA   t_lo_a    lo_a     1k
-RSTEP  t_step    step     1k
-RHIA   t_hi_a    hi_a     1k
-RHIB   t_hi_b    hi_b     1k
-RLOB   t_lo_b    lo_b     1k
-RRST   t_int_rst int_rst  1k
-RSAMP  t_sample  sample   1k
-RFLT   t_float   float    1k
-RSWAP  t_swap    swap     1k
-RCLR   t_clr     clr      1k
+RON0   t_on0    on0     1k
+RON1   t_on1    on1     1k
+RON2   t_on2    on2     1k
+RON3   t_on3    on3     1k
+RON4   t_on4    on4     1k
+RON5   t_on5    on5     1k
+RFIX   t_fix    fix     1k
+RVAR   t_var    var     1k
+RREP1  t_rep1   rep1    1k
+RREP2  t_rep2   rep2    1k
+RLA    t_la     la      1k
+RSTEP  t_step   step    1k
+RHAN   t_ha_n   ha_n    1k
+RHBN   t_hb_n   hb_n    1k
+RLB    t_lb     lb      1k
+RRST   t_rst    rst     1k
+RSAMP  t_sample sample  1k
+RFLT   t_float  float   1k
+RSWAP  t_swap   swap    1k
+RCLR   t_clr    clr     1k
 
 .options method=gear reltol=1e-4 gmin=1e-15
 .csparam tstop = {tstates + 11*tstate}
@@ -119,9 +135,9 @@ RCLR   t_clr     clr      1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vmid) v(xdut.vrst) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP1) i(VP2)
+save v(vmid) v(vrst) v(vctrl) v(sum) i(VEA) i(VP1) i(VP2)
 tran 0.1u $&tstop 0 2u uic
-wrdata model_dc.txt v(xdut.vmid) v(xdut.vrst) v(xdut.vctrl) v(xdut.sum) i(VEA) i(VP1) i(VP2)
+wrdata model_dc.txt v(vmid) v(vrst) v(vctrl) v(sum) i(VEA) i(VP1) i(VP2)
 echo botquil_run_complete
 .endc
 .end

@@ -1,86 +1,99 @@
 * model_sc: step gain, constant error, state gain and droop of the channel's SC integrator
-.include $ROOT/spice/botquil.spice
 
 * ----------------------------------------------------------------------------
-* Channel
+* Channel blocks
 * ----------------------------------------------------------------------------
-* The channel is the first device, so a mismatch seed gives it the same draw
-* here as in every other deck that places it first.
-XDUT   vddh vddl 0 iref ea eb on0 on1 on2 on3 on4 on5 fix var hi_a hi_b
-+      lo_a lo_b rep_1 rep_2 int_rst sample step float swap clr botquil
+* The analog blocks of botquil, copied line for line and placed first. The
+* channel holds them first too, ahead of its level shifters, so a mismatch
+* seed draws the same devices here as in the whole-channel decks.
+XBIAS   VDDH VSS IREF vb vcas vmid vrst ibamp ibcor botquil_bias
+XARRAY  VSS vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
+XCAS    VDDH VSS b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
+XCSINK  VDDH VSS sink vctrl vmid ibcor vcas fix var botquil_csink
+XBRIDGE VDDH VSS EA EB sink ha_n hb_n la lb botquil_bridge
+XREP    VDDH VSS repout vb vcas vctrl vmid ibcor on0 on1 on2 on3 on4 on5 fix var botquil_replica
+XINTEG  VDDH VSS repout v1 v2 vrst rep1 rep2 rst botquil_integ
+XAMP    VDDH VSS vmid sum vctrl ibamp botquil_erramp
+XSCINT  VDDH VSS v1 v2 vmid sum vctrl sample step float swap clr botquil_scint
+XCW1    vctrl VSS cparasitic C=60f
+XCW2    sink  VSS cparasitic C=80f
+XCW3    vmid  VSS cparasitic C=60f
+XCW5    vcas  VSS cparasitic C=60f
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and electrode terminals
 * ----------------------------------------------------------------------------
-* The run starts from zero with the supplies and the reference ramped in
-* tramp, so no operating point is solved. At the slow corner the kit's
-* junctions alone leave the operating point without a solution, and ngspice
-* falls back to a transient one.
+* The run starts from zero with the supplies, the reference, the electrode
+* terminals and the controls that are high ramped in tramp, so no operating
+* point is solved. A terminal held at 2 V from the start forward-biased the
+* bridge's wells and isolation under the dead supply, and the solver stopped
+* at 3 us on one mismatch seed. At the slow
+* corner the kit's junctions alone leave the operating point without a
+* solution, and ngspice falls back to a transient one.
 .param tramp = 10u
-VDDH   vddh 0  PWL(0 0 {tramp} {vdd})
-VDDL   vddl 0  PWL(0 0 {tramp} {vddl})
-IREF   vddh iref  PWL(0 0 {tramp} 2u)
-RIREF  vddh iref  100meg
-VEA    ea    0  2.0
-VEB    eb    0  2.0
+VSS    VSS  0  0
+VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
+IREF   VDDH IREF  PWL(0 0 {tramp} 2u)
+RIREF  VDDH IREF  100meg
+VEA    EA    0  PWL(0 0 {tramp} 2.0)
+VEB    EB    0  PWL(0 0 {tramp} 2.0)
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The first period runs the channel's own cycles 0 to 31: the replica at
-* code 63 and CORR_FIX charges C1 for 10 cycles and C2 for 10 cycles less
-* tshift, which leaves V1 - V2 near 40 mV at the channel's own level. Three
-* short periods follow without reset, so each sample takes a smaller V1 - V2
-* after the charge sharing of the one before. Every state is read half a
-* cycle before its sample. After the last, the state is held for thold, which
-* gives the droop.
-*
-* Edges of the level shifters set the cost of this deck, so the short periods
-* hold only SAMPLE, STEP, FLOAT and SWAP.
+* The first period runs the sequencer's own cycles 0 to 33 at its default
+* timing: the replica at code 63 and CORR_FIX charges C1 in cycles 2 to 11
+* and C2 in cycles 15 to 24 less tshift, which leaves V1 - V2 near 40 mV at
+* the channel's own level. Three short periods follow without reset, so each
+* sample takes a smaller V1 - V2 after the charge sharing of the one before.
+* Each short period places SAMPLE, STEP, FLOAT and SWAP as the first period
+* does, from its cycle 1. Every state is read half a cycle before its sample.
+* After the last, the state is held for thold, which gives the droop.
 .param tc     = 20u
-.param tfirst = {32*tc}
-.param tshort = {8*tc}
+.param tfirst = {34*tc}
+.param tshort = {9*tc}
 .param tedge  = 20n
 .param tshift = 4.6u
 .param thold  = 300u
 
 * ----------------------------------------------------------------------------
-* Controls, 1.2 V through 1 kOhm
+* Controls, VDDH level through 1 kOhm
 * ----------------------------------------------------------------------------
-* Code 63, CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and
-* 1 of the first period, under HOLD_CLR, so that Cs starts discharged at VMID
-* as after every step. INT_RST holds C1 and C2 at VRST for most of the first
-* two cycles while the supplies come up.
-VON    t_on      0  {vddl}
-VFIX   t_fix     0  {vddl}
-VLOA   t_lo_a    0  {vddl}
-VVAR   t_var     0  0
-VHIA   t_hi_a    0  0
-VHIB   t_hi_b    0  0
-VLOB   t_lo_b    0  0
-VRST    t_int_rst 0  PWL(0 {vddl} {1.9*tc} {vddl} {1.9*tc+tedge} 0)
-VCLR    t_clr     0  PWL(0 {vddl} {20*tc} {vddl} {20*tc+tedge} 0)
-VREP1   t_rep_1   0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vddl} {12*tc} {vddl} {12*tc+tedge} 0)
-VREP2   t_rep_2   0  PWL(0 0 {14*tc} 0 {14*tc+tedge} {vddl} {24*tc-tshift} {vddl}
-+ {24*tc-tshift+tedge} 0)
-VSAMP   t_sample  0  PWL(0 0 {25*tc} 0 {25*tc+tedge} {vddl} {26*tc} {vddl} {26*tc+tedge} 0
-+ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vddl} {tfirst+2*tc} {vddl} {tfirst+2*tc+tedge} 0
-+ {tfirst+1*tshort+1*tc} 0 {tfirst+1*tshort+1*tc+tedge} {vddl} {tfirst+1*tshort+2*tc} {vddl}
-+ {tfirst+1*tshort+2*tc+tedge} 0 {tfirst+2*tshort+1*tc} 0 {tfirst+2*tshort+1*tc+tedge} {vddl}
-+ {tfirst+2*tshort+2*tc} {vddl} {tfirst+2*tshort+2*tc+tedge} 0)
-VSTEP   t_step    0  PWL(0 {vddl} {2*tc} {vddl} {2*tc+tedge} 0 {27*tc} 0 {27*tc+tedge} {vddl}
-+ {28*tc} {vddl} {28*tc+tedge} 0 {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vddl} {tfirst+4*tc} {vddl}
-+ {tfirst+4*tc+tedge} 0 {tfirst+1*tshort+3*tc} 0 {tfirst+1*tshort+3*tc+tedge} {vddl}
-+ {tfirst+1*tshort+4*tc} {vddl} {tfirst+1*tshort+4*tc+tedge} 0 {tfirst+2*tshort+3*tc} 0
-+ {tfirst+2*tshort+3*tc+tedge} {vddl} {tfirst+2*tshort+4*tc} {vddl} {tfirst+2*tshort+4*tc+tedge} 0)
-VFLT    t_float   0  PWL(0 0 {28*tc} 0 {28*tc+tedge} {vddl} {31*tc} {vddl} {31*tc+tedge} 0
-+ {tfirst+4*tc} 0 {tfirst+4*tc+tedge} {vddl} {tfirst+7*tc} {vddl} {tfirst+7*tc+tedge} 0
-+ {tfirst+1*tshort+4*tc} 0 {tfirst+1*tshort+4*tc+tedge} {vddl} {tfirst+1*tshort+7*tc} {vddl}
-+ {tfirst+1*tshort+7*tc+tedge} 0 {tfirst+2*tshort+4*tc} 0 {tfirst+2*tshort+4*tc+tedge} {vddl}
-+ {tfirst+2*tshort+7*tc} {vddl} {tfirst+2*tshort+7*tc+tedge} 0)
-VSWAP   t_swap    0  PWL(0 0 {29*tc} 0 {29*tc+tedge} {vddl} {tfirst+5*tc} {vddl} {tfirst+5*tc+tedge}
-+ 0 {tfirst+1*tshort+5*tc} 0 {tfirst+1*tshort+5*tc+tedge} {vddl} {tfirst+2*tshort+5*tc} {vddl}
-+ {tfirst+2*tshort+5*tc+tedge} 0)
+* The block controls are driven where the channel's level shifters drive
+* them, so HA_N and HB_N are high while the high sides are open. Code 63,
+* CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and 1 of the
+* first period, under HOLD_CLR, so that Cs starts discharged at VMID as after
+* every step.
+VON     t_on      0  PWL(0 0 {tramp} {vdd})
+VFIX    t_fix     0  PWL(0 0 {tramp} {vdd})
+VLA     t_la      0  PWL(0 0 {tramp} {vdd})
+VHAN    t_ha_n    0  PWL(0 0 {tramp} {vdd})
+VHBN    t_hb_n    0  PWL(0 0 {tramp} {vdd})
+VVAR    t_var     0  0
+VLB     t_lb      0  0
+VRST    t_rst     0  PWL(0 0 {tramp} {vdd} {1*tc} {vdd} {1*tc+tedge} 0)
+VCLR    t_clr     0  PWL(0 0 {tramp} {vdd} {20*tc} {vdd} {20*tc+tedge} 0)
+VREP1   t_rep1    0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vdd} {12*tc} {vdd} {12*tc+tedge} 0)
+VREP2   t_rep2    0  PWL(0 0 {15*tc} 0 {15*tc+tedge} {vdd} {25*tc-tshift} {vdd}
++ {25*tc-tshift+tedge} 0)
+VSAMP   t_sample  0  PWL(0 0 {26*tc} 0 {26*tc+tedge} {vdd} {27*tc} {vdd} {27*tc+tedge} 0
++ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vdd} {tfirst+2*tc} {vdd} {tfirst+2*tc+tedge} 0
++ {tfirst+1*tshort+1*tc} 0 {tfirst+1*tshort+1*tc+tedge} {vdd} {tfirst+1*tshort+2*tc} {vdd}
++ {tfirst+1*tshort+2*tc+tedge} 0 {tfirst+2*tshort+1*tc} 0 {tfirst+2*tshort+1*tc+tedge} {vdd}
++ {tfirst+2*tshort+2*tc} {vdd} {tfirst+2*tshort+2*tc+tedge} 0)
+VSTEP   t_step    0  PWL(0 0 {tramp} {vdd} {2*tc} {vdd} {2*tc+tedge} 0 {28*tc} 0 {28*tc+tedge} {vdd}
++ {29*tc} {vdd} {29*tc+tedge} 0 {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vdd} {tfirst+4*tc} {vdd}
++ {tfirst+4*tc+tedge} 0 {tfirst+1*tshort+3*tc} 0 {tfirst+1*tshort+3*tc+tedge} {vdd}
++ {tfirst+1*tshort+4*tc} {vdd} {tfirst+1*tshort+4*tc+tedge} 0 {tfirst+2*tshort+3*tc} 0
++ {tfirst+2*tshort+3*tc+tedge} {vdd} {tfirst+2*tshort+4*tc} {vdd} {tfirst+2*tshort+4*tc+tedge} 0)
+VFLT    t_float   0  PWL(0 0 {30*tc} 0 {30*tc+tedge} {vdd} {33*tc} {vdd} {33*tc+tedge} 0
++ {tfirst+5*tc} 0 {tfirst+5*tc+tedge} {vdd} {tfirst+8*tc} {vdd} {tfirst+8*tc+tedge} 0
++ {tfirst+1*tshort+5*tc} 0 {tfirst+1*tshort+5*tc+tedge} {vdd} {tfirst+1*tshort+8*tc} {vdd}
++ {tfirst+1*tshort+8*tc+tedge} 0 {tfirst+2*tshort+5*tc} 0 {tfirst+2*tshort+5*tc+tedge} {vdd}
++ {tfirst+2*tshort+8*tc} {vdd} {tfirst+2*tshort+8*tc+tedge} 0)
+VSWAP   t_swap    0  PWL(0 0 {31*tc} 0 {31*tc+tedge} {vdd} {tfirst+6*tc} {vdd} {tfirst+6*tc+tedge} 0
++ {tfirst+1*tshort+6*tc} 0 {tfirst+1*tshort+6*tc+tedge} {vdd} {tfirst+2*tshort+6*tc} {vdd}
++ {tfirst+2*tshort+6*tc+tedge} 0)
 
 RON0   t_on      on0      1k
 RON1   t_on      on1      1k
@@ -90,30 +103,31 @@ RON4   t_on      on4      1k
 RON5   t_on      on5      1k
 RFIX   t_fix     fix      1k
 RVAR   t_var     var      1k
-RHIA   t_hi_a    hi_a     1k
-RHIB   t_hi_b    hi_b     1k
-RLOA   t_lo_a    lo_a     1k
-RLOB   t_lo_b    lo_b     1k
-RREP1  t_rep_1   rep_1    1k
-RREP2  t_rep_2   rep_2    1k
-RRST   t_int_rst int_rst  1k
+RHAN   t_ha_n    ha_n     1k
+RHBN   t_hb_n    hb_n     1k
+RLA    t_la      la       1k
+RLB    t_lb      lb       1k
+RREP1  t_rep1    rep1     1k
+RREP2  t_rep2    rep2     1k
+RRST   t_rst     rst      1k
 RSAMP  t_sample  sample   1k
 RSTEP  t_step    step     1k
 RFLT   t_float   float    1k
 RSWAP  t_swap    swap     1k
 RCLR   t_clr     clr      1k
 
-* A reltol of 1e-3 stops at a level-shifter edge with a time step too small.
-.options method=gear reltol=1e-4 gmin=1e-15
+* A reltol of 1e-4 stopped on one mismatch seed with a time step too small at
+* the fall of STEP after cycle 28, in the bridge's isolation diode.
+.options method=gear reltol=5e-5 gmin=1e-15
 .csparam tstop = {tfirst + 3*tshort + 0.5*tc + thold}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.vctrl) v(xdut.vmid) v(xdut.v1) v(xdut.v2)
+save v(vctrl) v(vmid) v(v1) v(v2)
 tran 0.1u $&tstop 0 2u uic
-wrdata model_sc.txt v(xdut.vctrl) v(xdut.vmid) v(xdut.v1) v(xdut.v2)
+wrdata model_sc.txt v(vctrl) v(vmid) v(v1) v(v2)
 echo botquil_run_complete
 .endc
 .end

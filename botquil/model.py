@@ -3,11 +3,11 @@
 # ============================================================================
 """Loop model bench at one corner and mismatch sample.
 
-Runs the channel's own netlist through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
-two decks that place it first (model_dc and model_sc), so that every block
-figure of a seed comes from one chip, writes the figures as the model's
-parameter file, and runs the sequencer with the real-number loop model in
-Icarus.
+Runs the channel's analog blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+in two decks that place them first and in the channel's own order (model_dc
+and model_sc), so that every block figure of a seed comes from one chip,
+writes the figures as the model's parameter file, and runs the sequencer with
+the real-number loop model in Icarus.
 
     python3 -m botquil.model
 """
@@ -47,9 +47,9 @@ CHECK_CODE = 10
 
 # model_sc: cycle, reading times and the times Cf is in the loop around each step
 CYCLE = 20e-6
-SC_FIRST, SC_SHORT = 32 * CYCLE, 8 * CYCLE
-SC_READS = [24.5 * CYCLE] + [SC_FIRST + k * SC_SHORT + 0.5 * CYCLE for k in range(4)]
-SC_BEFORE_FLOAT = 3.5 * CYCLE    # read to FLOAT
+SC_FIRST, SC_SHORT = 34 * CYCLE, 9 * CYCLE
+SC_READS = [25.5 * CYCLE] + [SC_FIRST + k * SC_SHORT + 0.5 * CYCLE for k in range(4)]
+SC_BEFORE_FLOAT = 4.5 * CYCLE    # read to FLOAT
 SC_AFTER_FLOAT = 1.5 * CYCLE     # end of FLOAT to the next read
 
 
@@ -80,7 +80,7 @@ def deck_body(name, **values):
     return bench.with_params(body, **values) if values else body
 
 
-DC_COLUMNS = ["v(xdut.vmid)", "v(xdut.vrst)", "v(xdut.vctrl)", "v(xdut.sum)", "i(VEA)", "i(VP1)", "i(VP2)"]
+DC_COLUMNS = ["v(vmid)", "v(vrst)", "v(vctrl)", "v(sum)", "i(VEA)", "i(VP1)", "i(VP2)"]
 
 
 def read_dc(path):
@@ -97,7 +97,7 @@ def read_dc(path):
     capacitance = {f"c{k}": float(-(middle[f"i(VP{k})"][0] - before[f"i(VP{k})"][0]) / RAMP_SLOPE) for k in (1, 2)}
 
     reads = at([STATES_START + (k + 1) * STATE_TIME - 0.1e-6 for k in range(len(STATE_CODES))])
-    states = {"vmid": reads["v(xdut.vmid)"], "v_reset": reads["v(xdut.vrst)"], "sink": -reads["i(VEA)"],
+    states = {"vmid": reads["v(vmid)"], "v_reset": reads["v(vrst)"], "sink": -reads["i(VEA)"],
               "rep_1": reads["i(VP1)"], "rep_2": reads["i(VP2)"]}
     sweep = at(SWEEP_READS[::-1])
     return capacitance, states, sweep
@@ -126,7 +126,7 @@ def correction_table(sweep, i_dac, rep_dac):
 
     Points where the amplifier no longer follows its set voltage repeat v and
     are dropped, so the table ends at the amplifier's swing."""
-    v = sweep["v(xdut.vctrl)"] - sweep["v(xdut.vmid)"]
+    v = sweep["v(vctrl)"] - sweep["v(vmid)"]
     keep = [0]
     for k in range(1, len(v)):
         if v[k] > v[keep[-1]] + 1e-3:
@@ -137,7 +137,7 @@ def correction_table(sweep, i_dac, rep_dac):
 
     # gain and offset from the points at VSET -0.1, 0 and +0.1 V
     centre = SWEEP_CENTRE
-    error = sweep["v(xdut.sum)"] - sweep["v(xdut.vmid)"]
+    error = sweep["v(sum)"] - sweep["v(vmid)"]
     gain = -(v[centre + 1] - v[centre - 1]) / (error[centre + 1] - error[centre - 1])
     if not gain > 0:
         raise ngspice.SimulationError(f"the amplifier's gain is {gain:.3g}")
@@ -157,12 +157,12 @@ def sc_figures(path):
     The fit is -v(k+1) = rho v(k) + rho a d(k) + rho e', over the four steps.
     The droop is taken from the hold at the end, and e' holds it for the time
     Cf is in the loop around each step, which the model adds itself."""
-    columns = ["v(xdut.vctrl)", "v(xdut.vmid)", "v(xdut.v1)", "v(xdut.v2)"]
+    columns = ["v(vctrl)", "v(vmid)", "v(v1)", "v(v2)"]
     data = ngspice.table(path, columns, SC_READS[-1] + 100e-6)
     time = data["time"]
-    state = data["v(xdut.vctrl)"] - data["v(xdut.vmid)"]
+    state = data["v(vctrl)"] - data["v(vmid)"]
     v = np.interp(SC_READS, time, state)
-    d = np.interp(SC_READS, time, data["v(xdut.v1)"] - data["v(xdut.v2)"])
+    d = np.interp(SC_READS, time, data["v(v1)"] - data["v(v2)"])
     rows = np.column_stack([v[:-1], d[:-1], np.ones(len(v) - 1)])
     solution, *_ = np.linalg.lstsq(rows, -v[1:], rcond=None)
     rho, a, e_fit = solution[0], solution[1] / solution[0], solution[2] / solution[0]
