@@ -211,3 +211,24 @@ def test_missing_period_fails():
 def test_garbled_period_fails():
     with pytest.raises(ngspice.SimulationError, match="unreadable"):
         model.parse_records(text(3).replace("period 2 ", "period 2 x"), 3)
+
+
+# ----------------------------------------------------------------------------
+# Block decks
+# ----------------------------------------------------------------------------
+
+def instance_lines(path):
+    return [line.strip() for line in (model.ROOT / path).read_text().splitlines() if line[:1] in ("X", "x")]
+
+
+@pytest.mark.parametrize("deck", ["benches/model_dc.sp", "benches/model_sc.sp"])
+def test_block_decks_draw_the_channel_mismatch(deck):
+    """A seed is one chip only while each deck opens with the channel's analog
+    blocks, line for line and in the channel's order, ahead of its shifters."""
+    channel = instance_lines("spice/botquil.spice")
+    shifters = [k for k, line in enumerate(channel) if line.startswith(("XLS_", "XSENSE"))]
+    blocks = channel[:shifters[0]]
+    assert shifters == list(range(len(blocks), len(channel)))
+    lines = [line.strip() for line in (model.ROOT / deck).read_text().splitlines()[1:]]
+    devices = [line for line in lines if line and line[0] not in "*.+"]
+    assert devices[:len(blocks)] == blocks
