@@ -24,12 +24,12 @@ XCW5    vcas  VSS cparasitic C=60f
 * Supplies, reference and electrode terminals
 * ----------------------------------------------------------------------------
 * The run starts from zero with the supplies, the reference, the electrode
-* terminals and the controls that are high ramped in tramp, so no operating
-* point is solved. A terminal held at 2 V from the start forward-biased the
-* bridge's wells and isolation under the dead supply, and the solver stopped
-* at 3 us on one mismatch seed. At the slow
-* corner the kit's junctions alone leave the operating point without a
-* solution, and ngspice falls back to a transient one.
+* terminals and every control that is high ramped in tramp, so no operating
+* point is solved. At the slow corner the kit's junctions alone leave the
+* operating point without a solution, and ngspice falls back to a transient
+* one. The terminals ramp too, because a terminal at 2 V under a dead supply
+* forward-biased the bridge's wells and isolation, and the solver stopped at
+* 3 us on one mismatch seed.
 .param tramp = 10u
 VSS    VSS  0  0
 VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
