@@ -23,14 +23,14 @@ XCW5    vcas  VSS cparasitic C=60f
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-* The run starts from zero with the supplies, the reference, the electrode
-* terminals and every control that is high ramped in tramp, so no operating
-* point is solved. At the slow corner the kit's junctions alone leave the
-* operating point without a solution, and ngspice falls back to a transient
-* one. The terminals ramp too, because a terminal at 2 V under a dead supply
-* forward-biased the bridge's wells and isolation, and the solver stopped at
-* 3 us on one mismatch seed. Each state below is a stretch of the same
-* transient, read at its end.
+* The run starts from zero with the supplies, the reference and every control
+* that is high ramped in tramp, so no operating point is solved. At the slow
+* corner the kit's junctions alone leave the operating point without a
+* solution, and ngspice falls back to a transient one. The electrode
+* terminals follow in a second tramp, once VDDH is up. A terminal at 2 V from
+* the start, or ramped with VDDH, stopped the solver near 3 us in the bridge's
+* isolation diode on some mismatch seeds. Each state below is a stretch of the
+* same transient, read at its end.
 .param tramp = 10u
 VSS    VSS  0  0
 VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
@@ -48,8 +48,8 @@ RIREF  VDDH IREF  100meg
 * the amplifier itself drives VCTRL to VMID + vos + VSET. VSET runs up to
 * 1.2 V from 80 us and then down to -1.2 V in steps of 0.1 V held 5 us each,
 * from 1.2 V at 140 us to -1.2 V at 260 us.
-VEA    EA    0  PWL(0 0 {tramp} 2.0)
-VEB    EB    0  PWL(0 0 {tramp} 2.0)
+VEA    EA    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
+VEB    EB    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
 BP1    p1    0  V = v(vrst)
 BP2    p2    0  V = v(vrst)
 VP1    v1    p1  PWL(0 0 40u 0 60u 50m)

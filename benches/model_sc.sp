@@ -23,20 +23,20 @@ XCW5    vcas  VSS cparasitic C=60f
 * ----------------------------------------------------------------------------
 * Supplies, reference and electrode terminals
 * ----------------------------------------------------------------------------
-* The run starts from zero with the supplies, the reference, the electrode
-* terminals and every control that is high ramped in tramp, so no operating
-* point is solved. At the slow corner the kit's junctions alone leave the
-* operating point without a solution, and ngspice falls back to a transient
-* one. The terminals ramp too, because a terminal at 2 V under a dead supply
-* forward-biased the bridge's wells and isolation, and the solver stopped at
-* 3 us on one mismatch seed.
+* The run starts from zero with the supplies, the reference and every control
+* that is high ramped in tramp, so no operating point is solved. At the slow
+* corner the kit's junctions alone leave the operating point without a
+* solution, and ngspice falls back to a transient one. The electrode
+* terminals follow in a second tramp, once VDDH is up. A terminal at 2 V from
+* the start, or ramped with VDDH, stopped the solver near 3 us in the bridge's
+* isolation diode on some mismatch seeds.
 .param tramp = 10u
 VSS    VSS  0  0
 VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
 IREF   VDDH IREF  PWL(0 0 {tramp} 2u)
 RIREF  VDDH IREF  100meg
-VEA    EA    0  PWL(0 0 {tramp} 2.0)
-VEB    EB    0  PWL(0 0 {tramp} 2.0)
+VEA    EA    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
+VEB    EB    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
 
 * ----------------------------------------------------------------------------
 * Timing
