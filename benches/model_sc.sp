@@ -117,8 +117,9 @@ RSWAP  t_swap    swap     1k
 RCLR   t_clr     clr      1k
 
 * A reltol of 1e-4 stopped on one mismatch seed with a time step too small at
-* the fall of STEP after cycle 28, in the bridge's isolation diode.
-.options method=gear reltol=5e-5 gmin=1e-15
+* the fall of STEP after cycle 28, in the bridge's isolation diode, and
+* 5e-5 on another as FLOAT rose, so the truncation error is held tighter too.
+.options method=gear reltol=5e-5 trtol=1 gmin=1e-15
 .csparam tstop = {tfirst + 3*tshort + 0.5*tc + thold}
 
 .control

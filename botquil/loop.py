@@ -29,9 +29,11 @@ CLOCK_START = 20e-6
 
 # Reset shorts Cf until the first delivered pulse, so the start state would
 # not survive it in the channel. The sequencer is reset and runs one dark
-# period with VDDL at 0 V, which holds every level shifter off, and VDDL
-# comes up in that period's idle half. LEAD high makes the dark period lead
-# anodic, so the first lit period leads cathodic, as the model's first does.
+# period with VDDL at 0.3 V, under the supply sense's threshold, which holds
+# every level shifter off, and VDDL comes up in that period's idle half. At
+# 0 V the shifters' input inverters float and Newton finds no operating
+# point. LEAD high makes the dark period lead anodic, so the first lit period
+# leads cathodic, as the model's first does.
 SYNC_CYCLES = 2                  # edges that the reset synchronizer takes
 DARK_CYCLES = 100                # one period at the default setting
 VDDL_UP_CYCLE = 50               # of the dark period
@@ -39,6 +41,7 @@ PRE_EDGES = [CLOCK_START + k * clock.CYCLE for k in range(SYNC_CYCLES + DARK_CYC
 FIRST_EDGE = CLOCK_START + (SYNC_CYCLES + DARK_CYCLES) * clock.CYCLE
 VDDL_UP = PRE_EDGES[SYNC_CYCLES + VDDL_UP_CYCLE] + 5e-6
 VDDL_RAMP = 1e-6
+VDDL_DARK = 0.3
 HANDOVER_FLOOR = 20e-3
 MAX_STEP = 2e-6
 RS = 5e3
@@ -128,7 +131,7 @@ def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pa
         "",
         "* supplies and reference",
         "VDDH   vddh 0  {vdd}",
-        f"VDDL   vddl 0  pwl(0 0 {VDDL_UP:.9g} 0 {VDDL_UP + VDDL_RAMP:.9g} {{vddl}})",
+        f"VDDL   vddl 0  pwl(0 {VDDL_DARK} {VDDL_UP:.9g} {VDDL_DARK} {VDDL_UP + VDDL_RAMP:.9g} {{vddl}})",
         "IREF   vddh iref  2u",
         "RIREF  vddh iref  100meg",
         "",
@@ -189,8 +192,10 @@ def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pa
         "* without pads, and float from there.",
         f".ic v(ea)={TERMINAL_START} v(eb)={TERMINAL_START} v(ea_pad)={TERMINAL_START} v(eb_pad)={TERMINAL_START}",
         "",
-        "* The idle cycles carry no analog edge, so the largest step is 2 us.",
-        ".options method=gear gmin=1e-15 klu",
+        "* The idle cycles carry no analog edge, so the largest step is 2 us. At",
+        "* reltol 1e-3 the step stopped as CF_FLOAT rose, with SINK and Cf floating",
+        "* on junctions.",
+        ".options method=gear gmin=1e-15 klu reltol=5e-4",
         f".tran 0.1u {stop:.9g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",

@@ -576,3 +576,135 @@ Cause
 Fix
    Each configuration names the pad as a [[cell]] with the kit's I/O netlist
    as its schematic.
+
+33. LO_A and LO_B on one clock edge
+-----------------------------------
+
+Symptom
+   At GAP 2 the sequencer opened LO_A and closed LO_B on the edge that starts
+   cycle 13 (finding 41), and SC_STEP fell on the edge that raised CF_FLOAT
+   at every setting, which the new same-edge check of seq_bench found.
+
+Cause
+   Each low side is closed one cycle around its sink window, so two cycles
+   of gap leave no cycle with the bridge open, and CF_FLOAT followed SC_STEP
+   directly.
+
+Fix
+   GAP is 3 or more (default 3), CF_FLOAT rises one cycle after SC_STEP
+   falls, and the shortest period grows by two cycles.
+
+34. Reset un-shorted Cf and the reset test passed with no pulse
+---------------------------------------------------------------
+
+Symptom
+   A reset cleared HOLD_CLR and CF_SWAP, so Cf was reversed with no pulse
+   delivered and un-shorted with LOOP_EN low (finding 40). After the GAP rule
+   of entry 33 the reset test still reported 0 unknown outputs, with GAP set
+   to 2 and no pulse delivered.
+
+Fix
+   Reset sets HOLD_CLR, which holds until the first pulse with LOOP_EN high.
+   The reset test runs at GAP 3 and refuses a run with fewer than 6 pulses.
+   The loop model sets its start state once HOLD_CLR lets go.
+
+35. Channel start state lost to the reset
+-----------------------------------------
+
+Symptom
+   With reset shorting Cf, the loop bench's start state on Cf did not
+   survive the sequencer's reset.
+
+Fix
+   The sequencer is reset and runs one dark period with VDDL at 0.3 V, under
+   the supply sense's threshold, so every level shifter is held off, and
+   VDDL comes up in that period's idle half. LEAD is high, so the first lit
+   period leads cathodic. At VDDL = 0 V the shifters' input inverters float
+   and no operating point was found.
+
+36. Whole channel tenfold slower with a filtered shifter input
+--------------------------------------------------------------
+
+Symptom
+   With a 50 kOhm rhigh and 6 fF filter on each shifter's input and 4 fF
+   feed-forward capacitors into the latch, the loop at typical took over 400
+   CPU s for the first 60 us of a lit period, which takes 7 s without them
+   (hand runs of the channel deck).
+
+Cause
+   Every one of the 20 shifters' edges became a stiff event for the whole
+   channel. The filter cut the shifter's own stress by 2 mV only (3.6328
+   against 3.6347 V at fast).
+
+Fix
+   The input pair keeps its VDDH-gated cascodes alone.
+
+37. Shifter stress under a kit buffer's edge
+--------------------------------------------
+
+Symptom
+   Driven by a kit buffer instead of a 1 ns source, the shifter reached
+   3.775 V at fast, XM4 gate to drain (in_n kicked 176 mV under VSS). With
+   cascodes gated by VDDL it reached 3.797 V at slow_cold_high.
+
+Cause
+   The buffer's edge of well under 100 ps kicks in_n under VSS while the
+   latch node sits at VDDH. A cascode gated by VDDL floats its lower node
+   when VDDL is lost, and the falling gate kicks that node 0.2 V under VSS.
+
+Fix
+   Cascodes gated by VDDH over the input pair: 3.6347 V at fast and 3.6295 V
+   at slow_cold_high (signoff sim). The row stays out of reach (signoff/pending).
+
+38. Onset bench without an operating point at the cold crossing
+---------------------------------------------------------------
+
+Symptom
+   At slow_cold_high the bridge onset bench failed Newton, gmin and source
+   stepping at every gmin but 1e-12, which in turn failed typical.
+
+Cause
+   The open electrode and eight shifters without nodesets were left to
+   femtoampere leakage. Holding SINK by ``.ic`` failed typical, because the
+   open low sides' leakage holds SINK between EA and EB.
+
+Fix
+   EA starts at 1.2 V by ``.ic``, SINK and the low-side gates get nodesets
+   at 1.25 V and every shifter idle nodesets. All 14 runs converge at
+   gmin 1e-13 (signoff sim).
+
+39. Model decks slow and stopping
+---------------------------------
+
+Symptom
+   With the whole top level in the model decks every control edge passed a
+   level shifter, and one model bench run took 176 CPU s. Several seeds
+   stopped at the supply ramp, and one seed stopped in the SC sequence at
+   reltol 1e-4 and another at 5e-5.
+
+Cause
+   About 120 time points an edge through a shifter. Terminals at 2 V and
+   controls high while VDDH was still down. The bridge's isolation diode
+   holds the floating SINK at the SC edges.
+
+Fix
+   The shifters come after the analog blocks in the channel's netlist, and
+   the decks hold the analog blocks in the same order first and drive their
+   controls directly, so a seed is still one chip (vos agrees within 0.05 uV
+   at seed 1). Controls ramp with VDDH, EA and EB after it, and the SC deck
+   runs at reltol 5e-5 with trtol 1. One run takes about 55 CPU s.
+
+40. Whole channel stopped at CF_FLOAT with KLU
+----------------------------------------------
+
+Symptom
+   The loop at typical stopped at 2.662 ms, as CF_FLOAT rose, with "timestep
+   too small" in the bridge's isolation diode.
+
+Cause
+   SINK floats between pulses on junctions alone, and KLU's pivoting lost the
+   step there. The default solver, gmin 1e-14 or reltol 5e-4 each ran
+   through (hand runs to 2.75 ms).
+
+Fix
+   The loop runs without KLU, at 12 % more CPU time.
