@@ -182,8 +182,8 @@ make test       # builds the netlists and the co-simulation library, runs the te
 ```
 
 `make open-loop` runs the same channel with LOOP_EN low, which gives the
-open-loop residual. `make low-rs` runs it at fast, skew +1, with the smallest
-series resistance (10 Ohm). `make crossings` runs the short block benches at
+open-loop residual. `make low-rs` runs it at fast and at typical, skew +1,
+with the smallest series resistance (10 Ohm). `make crossings` runs the short block benches at
 the four crossings, `make gds` draws the DAC array into build/gds,
 `make model-params` regenerates the model's figures at typical that the
 sequencer bench reads (model/botquil_loop_typical.txt), and `make signoff`
@@ -219,7 +219,7 @@ sequencer's pins and settings are given in the datasheet.
 | VDDL | supply | in | 1.08 to 1.32 V |
 | VSS | ground | in | 0 V |
 | IREF | analog | in | 2 uA into the pin |
-| EA, EB | analog | inout | electrode terminals, 0 to VDDH, and up to VDDH + 0.42 V while Cw's charge drives the second phase |
+| EA, EB | analog | inout | electrode terminals, 0 to VDDH, and up to VDDH + 0.42 V while Cw's charge drives the second phase; each through the kit's analog pad sg13g2_IOPadAnalog (iovdd on VDDH, iovss on VSS, the channel on padres) |
 | DAC_ON[5:0] | digital, VDDL | in | DAC bits of the sink |
 | CORR_FIX, CORR_VAR | digital, VDDL | in | correction of phase 1 (4 uA) and phase 2 (4 uA + g v) |
 | HI_A, HI_B, LO_A, LO_B | digital, VDDL | in | bridge switches, each on its own |
