@@ -28,20 +28,16 @@ RESET_RELEASE = 15e-6
 CLOCK_START = 20e-6
 
 # Reset shorts Cf until the first delivered pulse, so the start state would
-# not survive it in the channel. The sequencer is reset and runs one dark
-# period with VDDL at 0.3 V, under the supply sense's threshold, which holds
+# not survive it in the channel. The sequencer is reset and runs two dark
+# periods with VDDL at 0.3 V, under the supply sense's threshold, which holds
 # every level shifter off. At 0 V the shifters' input inverters float and
-# Newton finds no operating point. VDDL comes up in cycle 26 of the dark
-# period, after its pulse and before its SC step, so that period's step and
-# reversal run on the analog side with V1 = V2, and the start state is set
-# one such step before the state wanted in the first lit period. LEAD high
-# makes the dark period lead anodic, so the first lit period leads cathodic,
-# as the model's first does.
+# Newton finds no operating point. Two dark periods leave the lead and
+# CF_SWAP where reset put them, so no reversal waits for VDDL, which comes up
+# in the idle half of the second. A dark SC step was tried, but the sampled
+# integrators, floating since t = 0, moved the state by up to 44 mV.
 SYNC_CYCLES = 2                  # edges that the reset synchronizer takes
-DARK_CYCLES = 100                # one period at the default setting
-VDDL_UP_CYCLE = 26               # of the dark period, SC_SAMPLE's cycle
-DARK_STEP_CYCLE = 28             # SC_STEP
-DARK_SWAP_CYCLE = 31             # CF_SWAP
+DARK_CYCLES = 200                # two periods at the default setting
+VDDL_UP_CYCLE = 150              # of the dark periods, idle
 STATE_CYCLE = 2                  # where the model's start state is set, HOLD_CLR's release
 PRE_EDGES = [CLOCK_START + k * clock.CYCLE for k in range(SYNC_CYCLES + DARK_CYCLES)]
 FIRST_EDGE = CLOCK_START + (SYNC_CYCLES + DARK_CYCLES) * clock.CYCLE
@@ -104,14 +100,8 @@ def stage_cosim(setting):
 
 
 def dark_start(figures, start):
-    """The held state at t = 0 that the dark period's SC step carries to start.
-
-    That step sees V1 = V2, so it maps v to -rho (v + e), and the state droops
-    while Cf is in the loop before and after it."""
-    rho, e, droop = figures["scint_rho"], figures["scint_e_mv"] * 1e-3, figures["droop"]
-    before = PRE_EDGES[SYNC_CYCLES + DARK_STEP_CYCLE]
-    after = FIRST_EDGE + STATE_CYCLE * clock.CYCLE - PRE_EDGES[SYNC_CYCLES + DARK_SWAP_CYCLE]
-    return -(start - droop * after) / rho - e - droop * before
+    """The held state at t = 0 that droops to start by the first lit period."""
+    return start - figures["droop"] * (FIRST_EDGE + STATE_CYCLE * clock.CYCLE)
 
 
 def code_sources(setting, code, step_code=None, step_at=None):
@@ -184,7 +174,7 @@ def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pa
         *code_sources(setting, code, step_code, step_at),
         f"VSTIM  stim_en 0 {vddl}",
         f"VLOOP  loop_en 0 {vddl if loop_enable else 0}",
-        f"VLEAD  lead 0 {vddl}",
+        "VLEAD  lead 0 0",
         "XSEQ   vddl 0 clk rst_n code0 code1 code2 code3 code4 code5 stim_en loop_en lead",
         "+ on0 on1 on2 on3 on4 on5 fix var hi_a hi_b lo_a lo_b rep_1 rep_2",
         "+ int_rst sample step float swap clr botquil_seq_drive",
@@ -196,8 +186,8 @@ def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pa
         "RW     e_mid ea_pad 1meg",
         *([f"CPA    ea_pad 0 {pad_pf:.6g}p", f"CPB    eb_pad 0 {pad_pf:.6g}p"] if pad_pf > 0 else []),
         "",
-        "* start state: the held correction one dark SC step before that of a",
-        "* cathodic-first period, Cs discharged and the integrators at their",
+        "* start state: the held correction of a cathodic-first period, less the",
+        "* droop of the dark periods, Cs discharged and the integrators at their",
         "* reset level, as every period after the first leaves them",
         f".ic v(xdut.vctrl)={vmid + dark_start(figures, start):.6f} v(xdut.sum)={vmid:.6f}",
         f".ic v(xdut.xscint.plata)={vmid:.6f} v(xdut.xscint.platb)={vmid:.6f}",
