@@ -179,12 +179,12 @@ save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b
 + v(xcsink.en) v(xcsink.enn) v(xcsink.gc) v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2)
 + v(xcsink.varn) v(xcsink.vin) v(xdut.da) v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan)
 + v(xdut.lbn) v(xdut.wa) v(xdut.wb) v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold)
-+ v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.in_r) v(xls_hi_a.nor_p) v(xls_hi_a.out_b)
++ v(xls_hi_a.hold_n) v(xls_hi_a.in_n) v(xls_hi_a.nor_p) v(xls_hi_a.out_b)
 + v(xls_hi_a.outn_b) v(xls_hi_b.cas) v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n)
-+ v(xls_hi_b.in_n) v(xls_hi_b.in_r) v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b)
++ v(xls_hi_b.in_n) v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b)
 + v(xls_lo_a.cas) v(xls_lo_a.cas_n) v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n)
-+ v(xls_lo_a.in_r) v(xls_lo_a.nor_p) v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas)
-+ v(xls_lo_b.cas_n) v(xls_lo_b.hold) v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.in_r)
++ v(xls_lo_a.nor_p) v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas)
++ v(xls_lo_b.cas_n) v(xls_lo_b.hold) v(xls_lo_b.hold_n) v(xls_lo_b.in_n)
 + v(xls_lo_b.nor_p) v(xls_lo_b.out_b) v(xls_lo_b.outn_b)
 save @n.xdut.xm1.nsg13_hv_pmos[ids] @n.xdut.xm1.nsg13_hv_pmos[idb] @n.xdut.xm1.nsg13_hv_pmos[isb]
 save @n.xdut.xm6.nsg13_hv_pmos[ids] @n.xdut.xm6.nsg13_hv_pmos[idb] @n.xdut.xm6.nsg13_hv_pmos[isb]
@@ -238,12 +238,12 @@ wrdata stress.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea) v(eb) v(fix) v(ha_n)
 + v(xcsink.nrp) v(xcsink.outm) v(xcsink.s1) v(xcsink.s2) v(xcsink.varn) v(xcsink.vin) v(xdut.da)
 + v(xdut.db) v(xdut.gla) v(xdut.glb) v(xdut.lan) v(xdut.lbn) v(xdut.wa) v(xdut.wb)
 + v(xls_hi_a.cas) v(xls_hi_a.cas_n) v(xls_hi_a.hold) v(xls_hi_a.hold_n) v(xls_hi_a.in_n)
-+ v(xls_hi_a.in_r) v(xls_hi_a.nor_p) v(xls_hi_a.out_b) v(xls_hi_a.outn_b) v(xls_hi_b.cas)
-+ v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n) v(xls_hi_b.in_n) v(xls_hi_b.in_r)
++ v(xls_hi_a.nor_p) v(xls_hi_a.out_b) v(xls_hi_a.outn_b) v(xls_hi_b.cas)
++ v(xls_hi_b.cas_n) v(xls_hi_b.hold) v(xls_hi_b.hold_n) v(xls_hi_b.in_n)
 + v(xls_hi_b.nor_p) v(xls_hi_b.out_b) v(xls_hi_b.outn_b) v(xls_lo_a.cas) v(xls_lo_a.cas_n)
-+ v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n) v(xls_lo_a.in_r) v(xls_lo_a.nor_p)
++ v(xls_lo_a.hold) v(xls_lo_a.hold_n) v(xls_lo_a.in_n) v(xls_lo_a.nor_p)
 + v(xls_lo_a.out_b) v(xls_lo_a.outn_b) v(xls_lo_b.cas) v(xls_lo_b.cas_n) v(xls_lo_b.hold)
-+ v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.in_r) v(xls_lo_b.nor_p) v(xls_lo_b.out_b)
++ v(xls_lo_b.hold_n) v(xls_lo_b.in_n) v(xls_lo_b.nor_p) v(xls_lo_b.out_b)
 + v(xls_lo_b.outn_b)
 
 echo "terminal_max_v = $&terminal_max_v"
