@@ -31,7 +31,7 @@ def _run(command, work, limit, step):
         output = done.stdout + done.stderr
         error = RUN_ERROR.search(output)
         detail = output[error.start():].splitlines()[:1] if error else output.strip().splitlines()[-1:]
-        raise IcarusError(f"{step} failed ({done.returncode}): {detail[0][:160] if detail else 'no output'}")
+        raise IcarusError(f"{step} failed ({done.returncode}): {detail[0][:600] if detail else 'no output'}")
     return done
 
 
