@@ -172,6 +172,7 @@ VCW    e_cw pad_a {drift}
 
 .control
 save i(vmeb) i(vmsk) i(vpah) i(vpas) i(vpbh) i(vpbs) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea)
++ v(hi_a) v(hi_b) v(lo_a) v(lo_b)
 + v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n) v(hb_p) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(off)
 + v(on0) v(on1) v(on2) v(on3) v(on4) v(on5) v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh)
 + v(vddl) v(vmid) v(vss) v(xcas.g0) v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5)
@@ -231,6 +232,7 @@ let pad_charge_pc = abs(pad_a_pc) + abs(pad_b_pc)
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(ea) v(eb) v(fix) v(ha_n) v(ha_p) v(hb_n)
++ v(hi_a) v(hi_b) v(lo_a) v(lo_b)
 + v(hb_p) v(ibcor) v(la) v(la_n) v(lb) v(lb_n) v(off) v(on0) v(on1) v(on2) v(on3) v(on4) v(on5)
 + v(sink) v(sink_br) v(var) v(vcas) v(vctrl) v(vddh) v(vddl) v(vmid) v(vss) v(xcas.g0)
 + v(xcas.g1) v(xcas.g2) v(xcas.g3) v(xcas.g4) v(xcas.g5) v(xcas.off0) v(xcas.off1) v(xcas.off2)

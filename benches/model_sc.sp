@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Channel blocks
 * ----------------------------------------------------------------------------
-* The analog blocks of botquil, copied line for line and placed first. The
-* channel holds them first too, ahead of its level shifters, so a mismatch
-* seed draws the same devices here as in the whole-channel decks.
+* The analog blocks of botquil and its SC integrator's five level shifters,
+* copied line for line and placed first. The channel holds them first too,
+* in this order, so a mismatch seed draws the same devices here as in the
+* whole-channel decks.
 XBIAS   VDDH VSS IREF vb vcas vmid vrst ibamp ibcor botquil_bias
 XARRAY  VSS vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
 XCAS    VDDH VSS b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
@@ -19,6 +20,11 @@ XCW1    vctrl VSS cparasitic C=60f
 XCW2    sink  VSS cparasitic C=80f
 XCW3    vmid  VSS cparasitic C=60f
 XCW5    vcas  VSS cparasitic C=60f
+XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  off sample  sample_n botquil_lshift
+XLS_SC_STEP    VDDL VDDH VSS SC_STEP    off step    step_n   botquil_lshift
+XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   off float   float_n  botquil_lshift
+XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    off swap    swap_n   botquil_lshift
+XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and electrode terminals
@@ -33,6 +39,8 @@ XCW5    vcas  VSS cparasitic C=60f
 .param tramp = 10u
 VSS    VSS  0  0
 VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
+VDDL   VDDL 0  PWL(0 0 {tramp} {vddl})
+VOFF   off  0  0
 IREF   VDDH IREF  PWL(0 0 {tramp} 2u)
 RIREF  VDDH IREF  100meg
 VEA    EA    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
@@ -57,13 +65,16 @@ VEB    EB    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
 .param thold  = 300u
 
 * ----------------------------------------------------------------------------
-* Controls, VDDH level through 1 kOhm
+* Controls
 * ----------------------------------------------------------------------------
-* The block controls are driven where the channel's level shifters drive
-* them, so HA_N and HB_N are high while the high sides are open. Code 63,
-* CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and 1 of the
-* first period, under HOLD_CLR, so that Cs starts discharged at VMID as after
-* every step.
+* The static block controls are driven at VDDH level through 1 kOhm where
+* the channel's level shifters drive them, so HA_N and HB_N are high while
+* the high sides are open. Code 63, CORR_FIX and LO_A are static. The SC
+* controls pass kit buffers on VDDL and the channel's own shifters, because
+* the charge that the switches inject depends on the shifters' edges: with
+* VDDH-level drives the step's constant error was half of the channel's own.
+* STEP is also closed in cycles 0 and 1 of the first period, under
+* HOLD_CLR, so that Cs starts discharged at VMID as after every step.
 VON     t_on      0  PWL(0 0 {tramp} {vdd})
 VFIX    t_fix     0  PWL(0 0 {tramp} {vdd})
 VLA     t_la      0  PWL(0 0 {tramp} {vdd})
@@ -72,27 +83,27 @@ VHBN    t_hb_n    0  PWL(0 0 {tramp} {vdd})
 VVAR    t_var     0  0
 VLB     t_lb      0  0
 VRST    t_rst     0  PWL(0 0 {tramp} {vdd} {1*tc} {vdd} {1*tc+tedge} 0)
-VCLR    t_clr     0  PWL(0 0 {tramp} {vdd} {20*tc} {vdd} {20*tc+tedge} 0)
+VCLR    t_clr     0  PWL(0 0 {tramp} {vddl} {20*tc} {vddl} {20*tc+tedge} 0)
 VREP1   t_rep1    0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vdd} {12*tc} {vdd} {12*tc+tedge} 0)
 VREP2   t_rep2    0  PWL(0 0 {15*tc} 0 {15*tc+tedge} {vdd} {25*tc-tshift} {vdd}
 + {25*tc-tshift+tedge} 0)
-VSAMP   t_sample  0  PWL(0 0 {26*tc} 0 {26*tc+tedge} {vdd} {27*tc} {vdd} {27*tc+tedge} 0
-+ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vdd} {tfirst+2*tc} {vdd} {tfirst+2*tc+tedge} 0
-+ {tfirst+1*tshort+1*tc} 0 {tfirst+1*tshort+1*tc+tedge} {vdd} {tfirst+1*tshort+2*tc} {vdd}
-+ {tfirst+1*tshort+2*tc+tedge} 0 {tfirst+2*tshort+1*tc} 0 {tfirst+2*tshort+1*tc+tedge} {vdd}
-+ {tfirst+2*tshort+2*tc} {vdd} {tfirst+2*tshort+2*tc+tedge} 0)
-VSTEP   t_step    0  PWL(0 0 {tramp} {vdd} {2*tc} {vdd} {2*tc+tedge} 0 {28*tc} 0 {28*tc+tedge} {vdd}
-+ {29*tc} {vdd} {29*tc+tedge} 0 {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vdd} {tfirst+4*tc} {vdd}
-+ {tfirst+4*tc+tedge} 0 {tfirst+1*tshort+3*tc} 0 {tfirst+1*tshort+3*tc+tedge} {vdd}
-+ {tfirst+1*tshort+4*tc} {vdd} {tfirst+1*tshort+4*tc+tedge} 0 {tfirst+2*tshort+3*tc} 0
-+ {tfirst+2*tshort+3*tc+tedge} {vdd} {tfirst+2*tshort+4*tc} {vdd} {tfirst+2*tshort+4*tc+tedge} 0)
-VFLT    t_float   0  PWL(0 0 {30*tc} 0 {30*tc+tedge} {vdd} {33*tc} {vdd} {33*tc+tedge} 0
-+ {tfirst+5*tc} 0 {tfirst+5*tc+tedge} {vdd} {tfirst+8*tc} {vdd} {tfirst+8*tc+tedge} 0
-+ {tfirst+1*tshort+5*tc} 0 {tfirst+1*tshort+5*tc+tedge} {vdd} {tfirst+1*tshort+8*tc} {vdd}
-+ {tfirst+1*tshort+8*tc+tedge} 0 {tfirst+2*tshort+5*tc} 0 {tfirst+2*tshort+5*tc+tedge} {vdd}
-+ {tfirst+2*tshort+8*tc} {vdd} {tfirst+2*tshort+8*tc+tedge} 0)
-VSWAP   t_swap    0  PWL(0 0 {31*tc} 0 {31*tc+tedge} {vdd} {tfirst+6*tc} {vdd} {tfirst+6*tc+tedge} 0
-+ {tfirst+1*tshort+6*tc} 0 {tfirst+1*tshort+6*tc+tedge} {vdd} {tfirst+2*tshort+6*tc} {vdd}
+VSAMP   t_sample  0  PWL(0 0 {26*tc} 0 {26*tc+tedge} {vddl} {27*tc} {vddl} {27*tc+tedge} 0
++ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vddl} {tfirst+2*tc} {vddl} {tfirst+2*tc+tedge} 0
++ {tfirst+1*tshort+1*tc} 0 {tfirst+1*tshort+1*tc+tedge} {vddl} {tfirst+1*tshort+2*tc} {vddl}
++ {tfirst+1*tshort+2*tc+tedge} 0 {tfirst+2*tshort+1*tc} 0 {tfirst+2*tshort+1*tc+tedge} {vddl}
++ {tfirst+2*tshort+2*tc} {vddl} {tfirst+2*tshort+2*tc+tedge} 0)
+VSTEP   t_step    0  PWL(0 0 {tramp} {vddl} {2*tc} {vddl} {2*tc+tedge} 0 {28*tc} 0 {28*tc+tedge} {vddl}
++ {29*tc} {vddl} {29*tc+tedge} 0 {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vddl} {tfirst+4*tc} {vddl}
++ {tfirst+4*tc+tedge} 0 {tfirst+1*tshort+3*tc} 0 {tfirst+1*tshort+3*tc+tedge} {vddl}
++ {tfirst+1*tshort+4*tc} {vddl} {tfirst+1*tshort+4*tc+tedge} 0 {tfirst+2*tshort+3*tc} 0
++ {tfirst+2*tshort+3*tc+tedge} {vddl} {tfirst+2*tshort+4*tc} {vddl} {tfirst+2*tshort+4*tc+tedge} 0)
+VFLT    t_float   0  PWL(0 0 {30*tc} 0 {30*tc+tedge} {vddl} {33*tc} {vddl} {33*tc+tedge} 0
++ {tfirst+5*tc} 0 {tfirst+5*tc+tedge} {vddl} {tfirst+8*tc} {vddl} {tfirst+8*tc+tedge} 0
++ {tfirst+1*tshort+5*tc} 0 {tfirst+1*tshort+5*tc+tedge} {vddl} {tfirst+1*tshort+8*tc} {vddl}
++ {tfirst+1*tshort+8*tc+tedge} 0 {tfirst+2*tshort+5*tc} 0 {tfirst+2*tshort+5*tc+tedge} {vddl}
++ {tfirst+2*tshort+8*tc} {vddl} {tfirst+2*tshort+8*tc+tedge} 0)
+VSWAP   t_swap    0  PWL(0 0 {31*tc} 0 {31*tc+tedge} {vddl} {tfirst+6*tc} {vddl} {tfirst+6*tc+tedge} 0
++ {tfirst+1*tshort+6*tc} 0 {tfirst+1*tshort+6*tc+tedge} {vddl} {tfirst+2*tshort+6*tc} {vddl}
 + {tfirst+2*tshort+6*tc+tedge} 0)
 
 RON0   t_on      on0      1k
@@ -110,16 +121,23 @@ RLB    t_lb      lb       1k
 RREP1  t_rep1    rep1     1k
 RREP2  t_rep2    rep2     1k
 RRST   t_rst     rst      1k
-RSAMP  t_sample  sample   1k
-RSTEP  t_step    step     1k
-RFLT   t_float   float    1k
-RSWAP  t_swap    swap     1k
-RCLR   t_clr     clr      1k
+RSAMP  t_sample  sample_in 1k
+RSTEP  t_step    step_in  1k
+RFLT   t_float   float_in 1k
+RSWAP  t_swap    swap_in  1k
+RCLR   t_clr     clr_in   1k
 
-* A reltol of 1e-4 stopped on one mismatch seed with a time step too small at
-* the fall of STEP after cycle 28, in the bridge's isolation diode, and
-* 5e-5 on another as FLOAT rose, so the truncation error is held tighter too.
-.options method=gear reltol=5e-5 trtol=1 gmin=1e-15
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+XBSAMP  SC_SAMPLE  sample_in  VDDL VSS sg13g2_buf_1
+XBSTEP  SC_STEP    step_in    VDDL VSS sg13g2_buf_1
+XBFLT   CF_FLOAT   float_in   VDDL VSS sg13g2_buf_1
+XBSWAP  CF_SWAP    swap_in    VDDL VSS sg13g2_buf_1
+XBCLR   HOLD_CLR   clr_in     VDDL VSS sg13g2_buf_1
+
+* Each shifter edge takes about 140 time points, so reltol is looser than
+* the 5e-5 that the directly driven deck needed. With trtol 3 the bridge's
+* isolation diode stopped the time step at fast as FLOAT fell.
+.options method=gear reltol=2e-4 trtol=1 gmin=1e-15
 .csparam tstop = {tfirst + 3*tshort + 0.5*tc + thold}
 
 .control

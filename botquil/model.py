@@ -9,8 +9,18 @@ and model_sc), so that every block figure of a seed comes from one chip,
 writes the figures as the model's parameter file, and runs the sequencer with
 the real-number loop model in Icarus.
 
+The block figures are kept under build/model_cache, keyed by the text of the
+header, the netlist, both decks and the bench's own code, so that the loop
+benches at one corner and seed take them from the first bench that ran the
+decks instead of running them again.
+
     python3 -m botquil.model
 """
+import fcntl
+import hashlib
+import json
+import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +30,7 @@ import numpy as np
 from . import bench, icarus, ngspice
 
 ROOT = bench.ROOT
+CACHE = ROOT / "build/model_cache"
 SOURCES = [ROOT / "rtl/botquil_seq.sv", ROOT / "model/botquil_loop_model.sv", ROOT / "model/botquil_model_tb.sv"]
 PAIR_SECONDS = 4e-3
 PHASE = 200e-6
@@ -75,8 +86,9 @@ def check_log(log, name):
 
 
 def deck_body(name, **values):
-    """A deck of benches/ for a command bench: no title line, $ROOT filled in."""
+    """A deck of benches/ for a command bench: no title line, $ROOT and $PDK_ROOT filled in."""
     body = bench.bench_body(ROOT / f"benches/{name}.sp").replace("$ROOT", str(ROOT))
+    body = body.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
     return bench.with_params(body, **values) if values else body
 
 
@@ -317,9 +329,50 @@ def drift(records, last=2):
 # Bench
 # ----------------------------------------------------------------------------
 
+def block_key(setting):
+    """A hash of everything that fixes the block figures.
+
+    Blank and comment lines and the loop benches' skew, which neither deck
+    reads, are left out, so the loop benches share the model bench's figures."""
+    parts = []
+    for path in (setting.header, setting.netlist):
+        parts += [line for line in Path(path).read_text().splitlines()
+                  if line.strip() and not line.startswith("*") and not re.match(r"\.param\s+skew\s*=", line)]
+    for name in ("model_dc", "model_sc"):
+        body = deck_body(name)
+        if "skew" in body:
+            raise ngspice.SimulationError(f"{name} reads the skew, so its figures can't be shared")
+        parts.append(body)
+    for source in (Path(__file__), Path(bench.__file__), Path(ngspice.__file__)):
+        parts.append(source.read_text())
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:24]
+
+
+def shared_block_figures(setting):
+    """Block figures from the cache, or from the decks run here and then kept.
+
+    A lock on the entry makes a second bench wait for the first one's decks."""
+    entry = CACHE / block_key(setting)
+    entry.mkdir(parents=True, exist_ok=True)
+    with open(entry / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        saved = entry / "figures.json"
+        if saved.exists():
+            data = json.loads(saved.read_text())
+            print(f"block figures from {entry}, whose decks ran in {data['folder']}")
+            return data["figures"], {name: np.array(values) for name, values in data["table"].items()}
+        figures, table = block_figures(setting)
+        data = {"folder": str(setting.folder), "figures": figures,
+                "table": {name: [float(value) for value in values] for name, values in table.items()}}
+        partial = entry / "figures.json.partial"
+        partial.write_text(json.dumps(data))
+        partial.rename(saved)
+        return figures, table
+
+
 def prepare(setting):
     """Block figures, parameter file and compiled model in the work folder."""
-    figures, table = block_figures(setting)
+    figures, table = shared_block_figures(setting)
     parameters = setting.folder / "model_params.txt"
     write_parameters(figures, table, parameters)
     return figures, table, Model(setting.folder, parameters)

@@ -292,8 +292,11 @@ row of signoff/pending that holds it.
        and a0 another.
      - serious
      - The model decks hold the channel's analog blocks first and in the top
-       level's order, and the loop deck holds the channel first, so a seed
-       draws the same devices in both. The code step runs on transistors at
+       level's order, the SC deck then the SC integrator's five level
+       shifters, which come first among the channel's shifters, and the loop
+       deck holds the channel first, so a seed draws the same devices in
+       both. The SC controls pass those shifters, because the switches'
+       charge depends on their edges. The code step runs on transistors at
        two seeds against the model for the same seeds.
      - Model bench; loop_step_agreement.
    * - 37

@@ -708,3 +708,29 @@ Cause
 
 Fix
    The loop runs without KLU, at 12 % more CPU time.
+
+41. Model's SC error half of the channel's
+------------------------------------------
+
+Symptom
+   loop_handover reached 22.1 mV at slow and loop_step_agreement 23.7 nA at
+   typical (CI run of commit aaf99ae). The model's constant error e from the
+   SC deck was -14.6 mV at typical and -15.3 mV at slow, while the channel's
+   own steps, read from the loop runs, gave about -30 mV and -35.5 mV.
+
+Cause
+   The SC deck drove the switches' controls directly at VDDH through 1 kOhm
+   with 20 ns edges. The charge that the switches inject depends on the
+   edges, and the channel's shifters give different ones. The state at the
+   sample was right, so the error cancelled over a pair and every residual
+   row was met.
+
+Fix
+   The SC deck drives SC_SAMPLE, SC_STEP, CF_FLOAT, CF_SWAP and HOLD_CLR
+   through kit buffers and the channel's own shifters, which now come first
+   among the channel's shifters so that a seed is still one chip. e is
+   -26.7 mV at typical and -34.2 mV at slow (signoff sim of 2026-12-23,
+   model bench). The shifters' edges cost about 140 time points each, so
+   the deck runs at reltol 2e-4, trtol 1, about 80 CPU s, and the loop
+   benches take the block figures of their corner and seed from the model
+   bench's run through a cache keyed by the decks' full text.

@@ -232,3 +232,47 @@ def test_block_decks_draw_the_channel_mismatch(deck):
     lines = [line.strip() for line in (model.ROOT / deck).read_text().splitlines()[1:]]
     devices = [line for line in lines if line and line[0] not in "*.+"]
     assert devices[:len(blocks)] == blocks
+
+
+# ----------------------------------------------------------------------------
+# Shared block figures
+# ----------------------------------------------------------------------------
+
+class FakeSetting:
+    def __init__(self, folder, skew_line="", seed=1):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.header.write_text(f"* typical\n.option seed={seed}\n.temp 27\n{skew_line}\n")
+        self.netlist.write_text("* The cells of bench model\n.subckt botquil_bias a b\n.ends\n")
+
+
+def test_block_key_ignores_skew_and_comments_only(tmp_path):
+    one, two, three = (tmp_path / name for name in ("one", "two", "three"))
+    for folder in (one, two, three):
+        folder.mkdir()
+    nominal = model.block_key(FakeSetting(one))
+    assert model.block_key(FakeSetting(two, ".param skew=1")) == nominal
+    assert model.block_key(FakeSetting(three, seed=2)) != nominal
+
+
+def test_shared_figures_run_the_decks_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "CACHE", tmp_path / "cache")
+    runs = []
+
+    def decks(setting):
+        runs.append(setting.folder)
+        return {"scint_e_mv": -26.5, "c1": 3.1e-11}, {"v": np.array([-1.0, 0.0, 1.0]), "i": np.zeros(3),
+                                                       "rep": np.zeros(3)}
+
+    monkeypatch.setattr(model, "block_figures", decks)
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    figures, table = model.shared_block_figures(FakeSetting(first))
+    again, table_again = model.shared_block_figures(FakeSetting(second, ".param skew=-1"))
+    assert runs == [first]
+    assert again == figures and again["scint_e_mv"] == -26.5
+    assert np.array_equal(table_again["v"], table["v"])
+    model.shared_block_figures(FakeSetting(second, seed=3))
+    assert runs == [first, second]
