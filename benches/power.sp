@@ -74,16 +74,46 @@ RW     e_mid  ea_pad  1meg
 
 * With the default reltol and trtol the time step runs at its 2 us limit into
 * the sense edge, and Newton then fails at any step after it. With trtol = 1
-* the pads' diodes stop the fast corner's time step as VDDH comes up, and
-* with trtol = 3 at 2 us the slow corner's stops at the sense edge, so trtol
-* is 3 with steps of 1 us at most. A failed operating point ends the run,
-* instead of ngspice's fallback to a transient one.
+* the pads' diodes stop the fast corner's time step as VDDH comes up, so
+* trtol is 3 with steps of 1 us at most. A failed operating point ends the
+* run, instead of ngspice's fallback to a transient one.
 .options method=gear gmin=1e-15 reltol=1e-4 trtol=3
 .csparam high_level={vdd}
 
 .control
 optran 1 1 1 0 1u 0
 save v(ea) v(eb) v(vddl) v(xdut.off) i(vmeb)
+
+* Breakpoints through the sense edge
+* A 1 us step across OFF's edge fails Newton at the slow corner (678 us), and
+* no shorter retry from there converges. Points on the ramp's own line every
+* 0.5 mV from 0.97 V to 0.79 V of VDDL, which span the sense threshold at
+* every corner, keep the step there under 0.5 us.
+let ramp    = @vddl[pwl]
+let pairs   = length(ramp) / 2
+let t_top   = ramp[2 * pairs - 4]
+let v_top   = ramp[2 * pairs - 3]
+let t_end   = ramp[2 * pairs - 2]
+let v_end   = ramp[2 * pairs - 1]
+let points  = 361
+let edge    = vector(2 * pairs + 2 * points)
+let k = 0
+while k < 2 * pairs - 2
+  let edge[k] = ramp[k]
+  let k = k + 1
+end
+let j = 0
+while j < points
+  let level = 0.97 - j * 0.5m
+  let edge[k] = t_top + (v_top - level) / (v_top - v_end) * (t_end - t_top)
+  let edge[k + 1] = level
+  let k = k + 2
+  let j = j + 1
+end
+let edge[k] = t_end
+let edge[k + 1] = v_end
+alter @vddl[pwl] = edge
+
 tran 0.1u 1160u 0 1u
 let iabs = abs(i(vmeb))
 let half = high_level / 2
