@@ -87,15 +87,16 @@ save v(ea) v(eb) v(vddl) v(xdut.off) i(vmeb)
 * Breakpoints through the sense edge
 * A 1 us step across OFF's edge fails Newton at the slow corner (678 us), and
 * no shorter retry from there converges. Points on the ramp's own line every
-* 0.5 mV from 0.97 V to 0.79 V of VDDL, which span the sense threshold at
-* every corner, keep the step there under 0.5 us.
+* 1 mV (1 us) from 0.97 V to 0.79 V of VDDL, which span the sense threshold
+* at every corner, restart the step at 0.1 us each microsecond, so no step
+* crosses the edge at the 1 us limit.
 let ramp    = @vddl[pwl]
 let pairs   = length(ramp) / 2
 let t_top   = ramp[2 * pairs - 4]
 let v_top   = ramp[2 * pairs - 3]
 let t_end   = ramp[2 * pairs - 2]
 let v_end   = ramp[2 * pairs - 1]
-let points  = 361
+let points  = 181
 let edge    = vector(2 * pairs + 2 * points)
 let k = 0
 while k < 2 * pairs - 2
@@ -104,7 +105,7 @@ while k < 2 * pairs - 2
 end
 let j = 0
 while j < points
-  let level = 0.97 - j * 0.5m
+  let level = 0.97 - j * 1m
   let edge[k] = t_top + (v_top - level) / (v_top - v_end) * (t_end - t_top)
   let edge[k + 1] = level
   let k = k + 2
