@@ -3,10 +3,9 @@
 * ----------------------------------------------------------------------------
 * Channel blocks
 * ----------------------------------------------------------------------------
-* The analog blocks of botquil and its SC integrator's five level shifters,
-* copied line for line and placed first. The channel holds them first too,
-* in this order, so a mismatch seed draws the same devices here as in the
-* whole-channel decks.
+* The analog blocks of botquil, copied line for line and placed first. The
+* channel holds them first too, ahead of its level shifters, so a mismatch
+* seed draws the same devices here as in the whole-channel decks.
 XBIAS   VDDH VSS IREF vb vcas vmid vrst ibamp ibcor botquil_bias
 XARRAY  VSS vb vb b0 b1 b2 b3 b4 b5 botquil_dac_array
 XCAS    VDDH VSS b0 b1 b2 b3 b4 b5 sink vcas on0 on1 on2 on3 on4 on5 botquil_dac_cas
@@ -20,11 +19,6 @@ XCW1    vctrl VSS cparasitic C=60f
 XCW2    sink  VSS cparasitic C=80f
 XCW3    vmid  VSS cparasitic C=60f
 XCW5    vcas  VSS cparasitic C=60f
-XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  off sample  sample_n botquil_lshift
-XLS_SC_STEP    VDDL VDDH VSS SC_STEP    off step    step_n   botquil_lshift
-XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   off float   float_n  botquil_lshift
-XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    off swap    swap_n   botquil_lshift
-XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and electrode terminals
@@ -39,8 +33,6 @@ XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
 .param tramp = 10u
 VSS    VSS  0  0
 VDDH   VDDH 0  PWL(0 0 {tramp} {vdd})
-VDDL   VDDL 0  PWL(0 0 {tramp} {vddl})
-VOFF   off  0  0
 IREF   VDDH IREF  PWL(0 0 {tramp} 2u)
 RIREF  VDDH IREF  100meg
 VEA    EA    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
@@ -52,29 +44,38 @@ VEB    EB    0  PWL(0 0 {tramp} 0 {2*tramp} 2.0)
 * The first period runs the sequencer's own cycles 0 to 33 at its default
 * timing: the replica at code 63 and CORR_FIX charges C1 in cycles 2 to 11
 * and C2 in cycles 15 to 24 less tshift, which leaves V1 - V2 near 40 mV at
-* the channel's own level. Three short periods follow without reset, so each
+* the channel's own level. A short period follows without reset, so its
 * sample takes a smaller V1 - V2 after the charge sharing of the one before.
-* Each short period places SAMPLE, STEP, FLOAT and SWAP as the first period
-* does, from its cycle 1. Every state is read half a cycle before its sample.
-* After the last, the state is held for thold, which gives the droop.
+* It places SAMPLE, STEP, FLOAT and SWAP as the first period does, from its
+* cycle 1. After it the state is held for thold, which gives the droop.
+*
+* The switches' charge moves with the level that Cs samples, and at code 10
+* the integrators end near 0.8 V instead of 2.2 V. So a low period follows
+* the hold: the integrators are reset and charged for twlow alone, C2 for
+* tshlow less, and the sample, step, float and swap come from its cycle 6,
+* then one short period. Every state is read half a cycle before its sample,
+* so two steps at each level give the four figures a, rho and e at two
+* levels.
 .param tc     = 20u
 .param tfirst = {34*tc}
 .param tshort = {9*tc}
 .param tedge  = 20n
 .param tshift = 4.6u
 .param thold  = 300u
+.param tlow   = {tfirst + tshort + thold}
+.param twlow  = 25u
+.param tshlow = 2u
 
 * ----------------------------------------------------------------------------
-* Controls
+* Controls, VDDH level through 1 kOhm
 * ----------------------------------------------------------------------------
-* The static block controls are driven at VDDH level through 1 kOhm where
-* the channel's level shifters drive them, so HA_N and HB_N are high while
-* the high sides are open. Code 63, CORR_FIX and LO_A are static. The SC
-* controls pass kit buffers on VDDL and the channel's own shifters, because
-* the charge that the switches inject depends on the shifters' edges: with
-* VDDH-level drives the step's constant error was half of the channel's own.
-* STEP is also closed in cycles 0 and 1 of the first period, under
-* HOLD_CLR, so that Cs starts discharged at VMID as after every step.
+* The block controls are driven where the channel's level shifters drive
+* them, so HA_N and HB_N are high while the high sides are open. Code 63,
+* CORR_FIX and LO_A are static. STEP is also closed in cycles 0 and 1 of the
+* first period, under HOLD_CLR, so that Cs starts discharged at VMID as after
+* every step. The channel's own shifters give the switches other edges, and
+* with them the constant error e was about 12 mV more negative at typical,
+* but that deck stopped on two of nine seeds and cost twice the time.
 VON     t_on      0  PWL(0 0 {tramp} {vdd})
 VFIX    t_fix     0  PWL(0 0 {tramp} {vdd})
 VLA     t_la      0  PWL(0 0 {tramp} {vdd})
@@ -82,29 +83,29 @@ VHAN    t_ha_n    0  PWL(0 0 {tramp} {vdd})
 VHBN    t_hb_n    0  PWL(0 0 {tramp} {vdd})
 VVAR    t_var     0  0
 VLB     t_lb      0  0
-VRST    t_rst     0  PWL(0 0 {tramp} {vdd} {1*tc} {vdd} {1*tc+tedge} 0)
-VCLR    t_clr     0  PWL(0 0 {tramp} {vddl} {20*tc} {vddl} {20*tc+tedge} 0)
-VREP1   t_rep1    0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vdd} {12*tc} {vdd} {12*tc+tedge} 0)
-VREP2   t_rep2    0  PWL(0 0 {15*tc} 0 {15*tc+tedge} {vdd} {25*tc-tshift} {vdd}
-+ {25*tc-tshift+tedge} 0)
-VSAMP   t_sample  0  PWL(0 0 {26*tc} 0 {26*tc+tedge} {vddl} {27*tc} {vddl} {27*tc+tedge} 0
-+ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vddl} {tfirst+2*tc} {vddl} {tfirst+2*tc+tedge} 0
-+ {tfirst+1*tshort+1*tc} 0 {tfirst+1*tshort+1*tc+tedge} {vddl} {tfirst+1*tshort+2*tc} {vddl}
-+ {tfirst+1*tshort+2*tc+tedge} 0 {tfirst+2*tshort+1*tc} 0 {tfirst+2*tshort+1*tc+tedge} {vddl}
-+ {tfirst+2*tshort+2*tc} {vddl} {tfirst+2*tshort+2*tc+tedge} 0)
-VSTEP   t_step    0  PWL(0 0 {tramp} {vddl} {2*tc} {vddl} {2*tc+tedge} 0 {28*tc} 0 {28*tc+tedge} {vddl}
-+ {29*tc} {vddl} {29*tc+tedge} 0 {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vddl} {tfirst+4*tc} {vddl}
-+ {tfirst+4*tc+tedge} 0 {tfirst+1*tshort+3*tc} 0 {tfirst+1*tshort+3*tc+tedge} {vddl}
-+ {tfirst+1*tshort+4*tc} {vddl} {tfirst+1*tshort+4*tc+tedge} 0 {tfirst+2*tshort+3*tc} 0
-+ {tfirst+2*tshort+3*tc+tedge} {vddl} {tfirst+2*tshort+4*tc} {vddl} {tfirst+2*tshort+4*tc+tedge} 0)
-VFLT    t_float   0  PWL(0 0 {30*tc} 0 {30*tc+tedge} {vddl} {33*tc} {vddl} {33*tc+tedge} 0
-+ {tfirst+5*tc} 0 {tfirst+5*tc+tedge} {vddl} {tfirst+8*tc} {vddl} {tfirst+8*tc+tedge} 0
-+ {tfirst+1*tshort+5*tc} 0 {tfirst+1*tshort+5*tc+tedge} {vddl} {tfirst+1*tshort+8*tc} {vddl}
-+ {tfirst+1*tshort+8*tc+tedge} 0 {tfirst+2*tshort+5*tc} 0 {tfirst+2*tshort+5*tc+tedge} {vddl}
-+ {tfirst+2*tshort+8*tc} {vddl} {tfirst+2*tshort+8*tc+tedge} 0)
-VSWAP   t_swap    0  PWL(0 0 {31*tc} 0 {31*tc+tedge} {vddl} {tfirst+6*tc} {vddl} {tfirst+6*tc+tedge} 0
-+ {tfirst+1*tshort+6*tc} 0 {tfirst+1*tshort+6*tc+tedge} {vddl} {tfirst+2*tshort+6*tc} {vddl}
-+ {tfirst+2*tshort+6*tc+tedge} 0)
+VRST    t_rst     0  PWL(0 0 {tramp} {vdd} {1*tc} {vdd} {1*tc+tedge} 0
++ {tlow} 0 {tlow+tedge} {vdd} {tlow+1*tc} {vdd} {tlow+1*tc+tedge} 0)
+VCLR    t_clr     0  PWL(0 0 {tramp} {vdd} {20*tc} {vdd} {20*tc+tedge} 0)
+VREP1   t_rep1    0  PWL(0 0 {2*tc} 0 {2*tc+tedge} {vdd} {12*tc} {vdd} {12*tc+tedge} 0
++ {tlow+2*tc} 0 {tlow+2*tc+tedge} {vdd} {tlow+2*tc+twlow} {vdd} {tlow+2*tc+twlow+tedge} 0)
+VREP2   t_rep2    0  PWL(0 0 {15*tc} 0 {15*tc+tedge} {vdd} {25*tc-tshift} {vdd} {25*tc-tshift+tedge} 0
++ {tlow+4*tc} 0 {tlow+4*tc+tedge} {vdd} {tlow+4*tc+twlow-tshlow} {vdd} {tlow+4*tc+twlow-tshlow+tedge} 0)
+VSAMP   t_sample  0  PWL(0 0 {26*tc} 0 {26*tc+tedge} {vdd} {27*tc} {vdd} {27*tc+tedge} 0
++ {tfirst+1*tc} 0 {tfirst+1*tc+tedge} {vdd} {tfirst+2*tc} {vdd} {tfirst+2*tc+tedge} 0
++ {tlow+6*tc} 0 {tlow+6*tc+tedge} {vdd} {tlow+7*tc} {vdd} {tlow+7*tc+tedge} 0
++ {tlow+15*tc} 0 {tlow+15*tc+tedge} {vdd} {tlow+16*tc} {vdd} {tlow+16*tc+tedge} 0)
+VSTEP   t_step    0  PWL(0 0 {tramp} {vdd} {2*tc} {vdd} {2*tc+tedge} 0
++ {28*tc} 0 {28*tc+tedge} {vdd} {29*tc} {vdd} {29*tc+tedge} 0
++ {tfirst+3*tc} 0 {tfirst+3*tc+tedge} {vdd} {tfirst+4*tc} {vdd} {tfirst+4*tc+tedge} 0
++ {tlow+8*tc} 0 {tlow+8*tc+tedge} {vdd} {tlow+9*tc} {vdd} {tlow+9*tc+tedge} 0
++ {tlow+17*tc} 0 {tlow+17*tc+tedge} {vdd} {tlow+18*tc} {vdd} {tlow+18*tc+tedge} 0)
+VFLT    t_float   0  PWL(0 0 {30*tc} 0 {30*tc+tedge} {vdd} {33*tc} {vdd} {33*tc+tedge} 0
++ {tfirst+5*tc} 0 {tfirst+5*tc+tedge} {vdd} {tfirst+8*tc} {vdd} {tfirst+8*tc+tedge} 0
++ {tlow+10*tc} 0 {tlow+10*tc+tedge} {vdd} {tlow+13*tc} {vdd} {tlow+13*tc+tedge} 0
++ {tlow+19*tc} 0 {tlow+19*tc+tedge} {vdd} {tlow+22*tc} {vdd} {tlow+22*tc+tedge} 0)
+VSWAP   t_swap    0  PWL(0 0 {31*tc} 0 {31*tc+tedge} {vdd}
++ {tfirst+6*tc} {vdd} {tfirst+6*tc+tedge} 0
++ {tlow+11*tc} 0 {tlow+11*tc+tedge} {vdd} {tlow+20*tc} {vdd} {tlow+20*tc+tedge} 0)
 
 RON0   t_on      on0      1k
 RON1   t_on      on1      1k
@@ -121,24 +122,17 @@ RLB    t_lb      lb       1k
 RREP1  t_rep1    rep1     1k
 RREP2  t_rep2    rep2     1k
 RRST   t_rst     rst      1k
-RSAMP  t_sample  sample_in 1k
-RSTEP  t_step    step_in  1k
-RFLT   t_float   float_in 1k
-RSWAP  t_swap    swap_in  1k
-RCLR   t_clr     clr_in   1k
+RSAMP  t_sample  sample   1k
+RSTEP  t_step    step     1k
+RFLT   t_float   float    1k
+RSWAP  t_swap    swap     1k
+RCLR   t_clr     clr      1k
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-XBSAMP  SC_SAMPLE  sample_in  VDDL VSS sg13g2_buf_1
-XBSTEP  SC_STEP    step_in    VDDL VSS sg13g2_buf_1
-XBFLT   CF_FLOAT   float_in   VDDL VSS sg13g2_buf_1
-XBSWAP  CF_SWAP    swap_in    VDDL VSS sg13g2_buf_1
-XBCLR   HOLD_CLR   clr_in     VDDL VSS sg13g2_buf_1
-
-* Each shifter edge takes about 140 time points, so reltol is looser than
-* the 5e-5 that the directly driven deck needed. With trtol 3 the bridge's
-* isolation diode stopped the time step at fast as FLOAT fell.
-.options method=gear reltol=2e-4 trtol=1 gmin=1e-15
-.csparam tstop = {tfirst + 3*tshort + 0.5*tc + thold}
+* A reltol of 1e-4 stopped on one mismatch seed with a time step too small at
+* the fall of STEP after cycle 28, in the bridge's isolation diode, and
+* 5e-5 on another as FLOAT rose, so the truncation error is held tighter too.
+.options method=gear reltol=5e-5 trtol=1 gmin=1e-15
+.csparam tstop = {tlow + 30*tc}
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ PAD_PF = 10.0
 
 
 BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_dac", "r_cor", "c1", "c2", "v_int", "v_reset",
-                 "scint_a", "scint_e_mv", "scint_rho", "a0_db", "vos_mv", "loop_gain"]
+                 "scint_a", "scint_e_mv", "scint_e_slope", "scint_rho", "a0_db", "vos_mv", "loop_gain"]
 COLUMNS = ["i(vmeb)", "v(xdut.vctrl)", "v(xdut.vmid)", "i(vddh)", "i(vddl)", "v(ea_pad)", "v(eb_pad)",
            "v(xdut.v1)", "v(xdut.v2)", "i(vpdda)", "i(vpddb)", "i(vpssa)", "i(vpssb)"]
 

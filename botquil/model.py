@@ -56,10 +56,14 @@ STATE_TIME = 20e-6
 STATE_CODES = [63, 63, 31, 15, 7, 3, 1, 0, 2, 10, 63]
 CHECK_CODE = 10
 
-# model_sc: cycle, reading times and the times Cf is in the loop around each step
+# model_sc: cycle, reading times and the times Cf is in the loop around each step.
+# The high reads follow the first period and a short period, the low reads a
+# low period and a short period after the hold.
 CYCLE = 20e-6
-SC_FIRST, SC_SHORT = 34 * CYCLE, 9 * CYCLE
-SC_READS = [25.5 * CYCLE] + [SC_FIRST + k * SC_SHORT + 0.5 * CYCLE for k in range(4)]
+SC_FIRST, SC_SHORT, SC_HOLD = 34 * CYCLE, 9 * CYCLE, 300e-6
+SC_LOW = SC_FIRST + SC_SHORT + SC_HOLD
+SC_HIGH_READS = [25.5 * CYCLE] + [SC_FIRST + k * SC_SHORT + 0.5 * CYCLE for k in range(2)]
+SC_LOW_READS = [SC_LOW + 5.5 * CYCLE, SC_LOW + 14.5 * CYCLE, SC_LOW + 23.5 * CYCLE]
 SC_BEFORE_FLOAT = 4.5 * CYCLE    # read to FLOAT
 SC_AFTER_FLOAT = 1.5 * CYCLE     # end of FLOAT to the next read
 
@@ -164,29 +168,42 @@ def slope_at_zero(v, values, half=0.1):
 
 
 def sc_figures(path):
-    """a, e, rho and the droop of the held state from model_sc.
+    """a, e, its slope with the integrators' level, rho and the droop from model_sc.
 
-    The fit is -v(k+1) = rho v(k) + rho a d(k) + rho e', over the four steps.
-    The droop is taken from the hold at the end, and e' holds it for the time
-    Cf is in the loop around each step, which the model adds itself."""
+    The solution of -v(k+1) = rho v(k) + rho a d(k) + rho e' over two steps at
+    the level of code 63 and two at a low level, with one e' for each level.
+    The droop is taken from the hold between them, and e' holds it for the
+    time Cf is in the loop around each step, which the model adds itself."""
     columns = ["v(vctrl)", "v(vmid)", "v(v1)", "v(v2)"]
-    data = ngspice.table(path, columns, SC_READS[-1] + 100e-6)
+    data = ngspice.table(path, columns, SC_LOW_READS[-1] + 100e-6)
     time = data["time"]
     state = data["v(vctrl)"] - data["v(vmid)"]
-    v = np.interp(SC_READS, time, state)
-    d = np.interp(SC_READS, time, data["v(v1)"] - data["v(v2)"])
-    rows = np.column_stack([v[:-1], d[:-1], np.ones(len(v) - 1)])
-    solution, *_ = np.linalg.lstsq(rows, -v[1:], rcond=None)
-    rho, a, e_fit = solution[0], solution[1] / solution[0], solution[2] / solution[0]
+    rows, targets, levels = [], [], []
+    for group, reads in enumerate((SC_HIGH_READS, SC_LOW_READS)):
+        v = np.interp(reads, time, state)
+        d = np.interp(reads, time, data["v(v1)"] - data["v(v2)"])
+        mean = np.interp(reads, time, 0.5 * (data["v(v1)"] + data["v(v2)"]))
+        for k in range(len(reads) - 1):
+            rows.append([v[k], d[k], 1.0 - group, float(group)])
+            targets.append(-v[k + 1])
+        levels.append(float(np.mean(mean[:-1])))
+    try:
+        solution = np.linalg.solve(np.array(rows), np.array(targets))
+    except np.linalg.LinAlgError:
+        raise ngspice.SimulationError("model_sc's steps do not fix a, rho and e") from None
+    rho, a = solution[0], solution[1] / solution[0]
 
-    hold = time > SC_READS[-1] + CYCLE
+    hold = (time > SC_HIGH_READS[-1] + CYCLE) & (time < SC_LOW)
     if np.count_nonzero(hold) < 10:
-        raise ngspice.SimulationError("model_sc holds too few points after its last step")
+        raise ngspice.SimulationError("model_sc holds too few points between its two levels")
     droop = float(np.polyfit(time[hold], state[hold], 1)[0])
-    e = e_fit - droop * SC_BEFORE_FLOAT + droop * SC_AFTER_FLOAT / rho
-    fit_error = float(np.max(np.abs(rows @ solution + v[1:])))
-    return {"scint_a": float(a), "scint_e_mv": float(e * 1e3), "scint_rho": float(rho), "droop": droop,
-            "sc_fit_mv": fit_error * 1e3, "sc_d_mv": float(d[0] * 1e3)}
+    high, low = (fit / rho - droop * SC_BEFORE_FLOAT + droop * SC_AFTER_FLOAT / rho for fit in solution[2:])
+    if abs(levels[0] - levels[1]) < 0.5:
+        raise ngspice.SimulationError(f"model_sc's two levels lie {levels[0] - levels[1]:.3g} V apart")
+    return {"scint_a": float(a), "scint_e_mv": float(high * 1e3), "scint_rho": float(rho), "droop": droop,
+            "scint_e_slope": float((low - high) / (levels[1] - levels[0])), "scint_e_level": levels[0],
+            "scint_e_low_mv": float(low * 1e3), "scint_low_level": levels[1],
+            "sc_d_mv": float(rows[0][1] * 1e3)}
 
 
 def block_figures(setting):
@@ -236,7 +253,8 @@ def write_parameters(figures, table, path):
               "i_fix": figures["i_fix"], "rep_fix": figures["rep_fix"], "c1": figures["c1"], "c2": figures["c2"],
               "v_reset": figures["v_reset"], "a": figures["scint_a"], "e": figures["scint_e_mv"] * 1e-3,
               "rho": figures["scint_rho"], "a0": figures["a0"], "vos": figures["vos_mv"] * 1e-3,
-              "droop": figures["droop"]}
+              "droop": figures["droop"], "e_slope": figures["scint_e_slope"],
+              "e_level": figures["scint_e_level"]}
     lines = [f"{name} {value:.9e}" for name, value in values.items()]
     lines.append(f"corr_points {len(table['v'])}")
     lines.append("corr_v " + " ".join(f"{value:.9e}" for value in table["v"]))
@@ -450,8 +468,10 @@ def main():
         "copy_offset_na": (figures["rep_fix"] - float(np.interp(0.0, table["v"], table["rep"]))) * 1e9,
         "c1_pf": figures["c1"] * 1e12,
         "c2_pf": figures["c2"] * 1e12, "c_mismatch_pct": (figures["c2"] / figures["c1"] - 1) * 100,
-        "v_int": figures["v_int"], "sc_d_mv": figures["sc_d_mv"], "sc_fit_mv": figures["sc_fit_mv"],
+        "v_int": figures["v_int"], "sc_d_mv": figures["sc_d_mv"],
         "a": figures["scint_a"], "e_mv": figures["scint_e_mv"], "rho": figures["scint_rho"],
+        "e_level": figures["scint_e_level"], "e_low_mv": figures["scint_e_low_mv"],
+        "e_low_level": figures["scint_low_level"], "e_slope_mv_per_v": figures["scint_e_slope"] * 1e3,
         "droop_mv_per_s": figures["droop"] * 1e3,
         "a0_db": figures["a0_db"], "vos_mv": figures["vos_mv"], "loop_gain": figures["loop_gain"],
         "corr_a_ua": float(np.interp(state_a, table["v"], table["i"])) * 1e6,

@@ -3,7 +3,7 @@
 # ============================================================================
 """The loop of one period, in voltages:
 
-    v(k+1) = -rho * (v(k) + a * (V1(k) - V2(k)) + e)
+    v(k+1) = -rho * (v(k) + a * (V1(k) - V2(k)) + e + s * ((V1(k) + V2(k)) / 2 - L))
 
 v is VCTRL - VMID in the second phase of period k. The integrators hold the
 replica's copy of the sink charge of each phase,
@@ -11,7 +11,8 @@ replica's copy of the sink charge of each phase,
     V1 - V2 = k_dac * Q1 - k_dac2 * Q2(v=0) - k_cor * g * T2 * v
 
 where k_dac and k_dac2 convert sink charge to volts on C1 and C2 and k_cor
-is the same for a change of the correction current. The settled orbit
+is the same for a change of the correction current. e holds at the
+integrators' mean level L and moves by s per volt of it. The settled orbit
 alternates between A (cathodic-first periods) and B. In open loop the
 amplifier follows VMID, so v is held at v_open.
 """
@@ -38,6 +39,9 @@ class Blocks:
     rho: float       # state gain per period
     k_dac2: float = None   # as k_dac on C2, k_dac when not given
     v_open: float = 0.0    # v held in open loop, V
+    v_reset: float = 0.0   # integrator reset level, V
+    e_slope: float = 0.0   # change of e with the integrators' mean level, V/V
+    e_level: float = 0.0   # mean level at which e holds, V
 
     def __post_init__(self):
         if self.k_dac2 is None:
@@ -58,10 +62,20 @@ def _terms(blocks, skew, cathodic_first):
     return alpha, beta
 
 
+def _error(blocks, skew, cathodic_first):
+    """(e0, e1): the SC error of a period is e0 + e1 v."""
+    t1, t2 = phase_widths(skew, cathodic_first)
+    _, beta = _terms(blocks, skew, cathodic_first)
+    level = blocks.v_reset + 0.5 * (blocks.k_dac * (blocks.i_dac + blocks.i_fix) * t1
+                                    + blocks.k_dac2 * (blocks.i_dac + blocks.i_var0) * t2)
+    return blocks.e + blocks.e_slope * (level - blocks.e_level), 0.5 * blocks.e_slope * beta
+
+
 def step(blocks, v, skew, cathodic_first):
     """The state of the next period."""
     alpha, beta = _terms(blocks, skew, cathodic_first)
-    return -blocks.rho * (v + blocks.a * (alpha - beta * v) + blocks.e)
+    e0, e1 = _error(blocks, skew, cathodic_first)
+    return -blocks.rho * (v + blocks.a * (alpha - beta * v) + e0 + e1 * v)
 
 
 def loop_gain(blocks):
@@ -73,11 +87,13 @@ def settled_pair(blocks, skew):
     """(A, B): the state of a cathodic-first period and of the anodic-first period after it."""
     alpha_a, beta_a = _terms(blocks, skew, True)
     alpha_b, beta_b = _terms(blocks, skew, False)
-    rho, a, e = blocks.rho, blocks.a, blocks.e
-    # B = -rho((1 - a beta_a) A + a alpha_a + e),  A = -rho((1 - a beta_b) B + a alpha_b + e)
-    matrix = np.array([[rho * (1 - a * beta_a), 1.0],
-                       [1.0, rho * (1 - a * beta_b)]])
-    rhs = np.array([-rho * (a * alpha_a + e), -rho * (a * alpha_b + e)])
+    e0_a, e1_a = _error(blocks, skew, True)
+    e0_b, e1_b = _error(blocks, skew, False)
+    rho, a = blocks.rho, blocks.a
+    # B = -rho((1 - a beta_a + e1_a) A + a alpha_a + e0_a), and A from B alike
+    matrix = np.array([[rho * (1 - a * beta_a + e1_a), 1.0],
+                       [1.0, rho * (1 - a * beta_b + e1_b)]])
+    rhs = np.array([-rho * (a * alpha_a + e0_a), -rho * (a * alpha_b + e0_b)])
     first, second = np.linalg.solve(matrix, rhs)
     return float(first), float(second)
 

@@ -690,7 +690,10 @@ The correction is the sink's measured characteristic over 0 to 8 uA, and the
 replica's copy of it is its own measured table. The replica charges C1 in
 the first phase and C2 in the second, SC_STEP adds a (V1 - V2) + e to the
 held state, CF_SWAP multiplies it by -rho, and HOLD_CLR holds it at the
-amplifier's follower offset. The table below gives the figures that the
+amplifier's follower offset. The switches' charge moves with the level that
+Cs samples, so e holds at the integrators' mean level after a phase at code
+63 (L) and moves by s per volt of the mean level (V1 + V2) / 2 at the
+sample. The table below gives the figures that the
 model took at each corner without mismatch (model bench, CI run).
 
 .. list-table::

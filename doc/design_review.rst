@@ -292,11 +292,8 @@ row of signoff/pending that holds it.
        and a0 another.
      - serious
      - The model decks hold the channel's analog blocks first and in the top
-       level's order, the SC deck then the SC integrator's five level
-       shifters, which come first among the channel's shifters, and the loop
-       deck holds the channel first, so a seed draws the same devices in
-       both. The SC controls pass those shifters, because the switches'
-       charge depends on their edges. The code step runs on transistors at
+       level's order, and the loop deck holds the channel first, so a seed
+       draws the same devices in both. The code step runs on transistors at
        two seeds against the model for the same seeds.
      - Model bench; loop_step_agreement.
    * - 37
@@ -308,7 +305,9 @@ row of signoff/pending that holds it.
      - The step and gap rows repeated the settled residual, and no run
        checked the model's first pair after a step.
      - serious
-     - The model carries the summing node's droop. The gap row judges the
+     - The model carries the summing node's droop and the change of the SC
+       step's constant error with the integrators' level, which moves the
+       settled state from one code to another. The gap row judges the
        first pair after the gap, model_step_first judges the first pair after
        steps from 10 to 63 and from 63 to 1, and loop_step compares the
        transistor step with the model pair by pair.

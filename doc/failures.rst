@@ -713,24 +713,71 @@ Fix
 ------------------------------------------
 
 Symptom
-   loop_handover reached 22.1 mV at slow and loop_step_agreement 23.7 nA at
-   typical (CI run of commit aaf99ae). The model's constant error e from the
-   SC deck was -14.6 mV at typical and -15.3 mV at slow, while the channel's
+   loop_handover reached 22.1 mV at slow and loop_offset_tracking 22.8 mV
+   (CI run of commit aaf99ae). The model's constant error e from the SC
+   deck was -14.6 mV at typical and -15.3 mV at slow, while the channel's
    own steps, read from the loop runs, gave about -30 mV and -35.5 mV.
 
 Cause
-   The SC deck drove the switches' controls directly at VDDH through 1 kOhm
-   with 20 ns edges. The charge that the switches inject depends on the
-   edges, and the channel's shifters give different ones. The state at the
-   sample was right, so the error cancelled over a pair and every residual
-   row was met.
+   The SC deck drives the switches' controls directly at VDDH through
+   1 kOhm with 20 ns edges. The charge that the switches inject depends on
+   the edges, and the channel's shifters give different ones. A constant
+   error cancels over a pair, so every residual row was met.
 
 Fix
-   The SC deck drives SC_SAMPLE, SC_STEP, CF_FLOAT, CF_SWAP and HOLD_CLR
-   through kit buffers and the channel's own shifters, which now come first
-   among the channel's shifters so that a seed is still one chip. e is
-   -26.7 mV at typical and -34.2 mV at slow (signoff sim of 2026-12-23,
-   model bench). The shifters' edges cost about 140 time points each, so
-   the deck runs at reltol 2e-4, trtol 1, about 80 CPU s, and the loop
-   benches take the block figures of their corner and seed from the model
-   bench's run through a cache keyed by the decks' full text.
+   Not closed. An SC deck with SC_SAMPLE, SC_STEP, CF_FLOAT, CF_SWAP and
+   HOLD_CLR driven through kit buffers and the channel's own shifters gave
+   e = -26.7 mV at typical and -34.2 mV at slow, and with it loop_handover
+   fell to 2.1 mV at slow and loop_offset_tracking to 3.2 mV (signoff sim of
+   2026-12-23). That deck cost about 110 CPU s a run against 55 s, which the
+   CI budget does not hold over 37 model runs, and it stopped with "timestep
+   too small" on two of nine seeds (at the supply ramp and at a FLOAT edge)
+   at reltol 2e-4 with every set of solver options tried (reltol 5e-5 to
+   5e-4, trtol 1 to 7, maxord 2, itl4 100, trap, gmin 1e-14, looser abstol
+   and vntol). The directly driven deck stays, and the rows stand in
+   signoff/pending with that record.
+
+42. Model's SC error fixed at the level of code 63
+--------------------------------------------------
+
+Symptom
+   loop_step_agreement stayed at 20.8 nA at typical, sample 2, with the
+   shifter-driven SC deck of entry 41 (signoff sim of 2026-12-23), and VCTRL
+   ended period 1, still at code 10, 63 mV away from the model's state.
+
+Cause
+   The sampling switches' charge moves with the level that Cs samples. On
+   that run the step's constant error was +56.5 mV with the integrators at
+   0.78 V (code 10) and -20 mV at 2.19 V (code 63), read from VCTRL, V1 and
+   V2 around each step. The SC deck measured e at the level of code 63
+   alone, so the model's settled state at code 10 was wrong, and so was
+   every pair after a code step. A constant error cancels over a pair, so
+   the settled residual rows were met at every code.
+
+Fix
+   The SC deck adds a low period after its hold, with the integrators
+   charged to about 0.7 V, and solves for one e at each level. The model takes e
+   at the level of code 63 and its slope with the integrators' mean level
+   at the sample (e_slope, e_level in the parameter file), and the
+   closed-form orbit of the tests carries the same term.
+
+43. Power bench stopped at the sense edge at slow
+-------------------------------------------------
+
+Symptom
+   At slow the power bench stopped at 678 us with "timestep too small",
+   naming a diode of the pad on EA (CI run of commit aaf99ae).
+
+Cause
+   The time step ran at its 1 us limit into the sense's edge at VDDL =
+   0.83 V, where OFF, the 20 shifters and the bridge switch within about
+   10 ns. Newton failed on that step and no shorter retry converged. The
+   pads stay between 1.6 and 3.0 V there and conduct nothing; the diode was
+   only the last device to fail its check. itl4 = 40 and trap with xmu = 0.4
+   stopped at the same edge, and chgtol = 1e-16 passed at twice the CPU time.
+
+Fix
+   Points on VDDL's own ramp every 1 mV from 0.97 to 0.79 V, added with alter
+   before the transient, so no step crosses the sense edge at 1 us. The
+   profile is the same, and typical and fast give the same figures as before
+   (signoff sim of 2026-12-23: 0.0102 nA after the ramp at slow, 182 CPU s).

@@ -47,7 +47,9 @@ module botquil_loop_model (
   real c1, c2;                       // integrator capacitance, F
   real v_reset;                      // integrator reset level, V
   real a;                            // SC step gain, with its sign
-  real e;                            // SC constant error per period, V
+  real e;                            // SC constant error per period at e_level, V
+  real e_slope;                      // change of e with the integrators' mean level, V/V
+  real e_level;                      // integrators' mean level at which e holds, V
   real rho;                          // state gain of the Cf reversal
   real a0;                           // amplifier DC gain
   real vos;                          // amplifier offset, follower output minus VMID, V
@@ -127,6 +129,8 @@ module botquil_loop_model (
         else if (name == "a0"     ) begin index = 24; a0      = value; end
         else if (name == "vos"    ) begin index = 25; vos     = value; end
         else if (name == "droop"  ) begin index = 26; droop   = value; end
+        else if (name == "e_slope") begin index = 27; e_slope = value; end
+        else if (name == "e_level") begin index = 28; e_level = value; end
         if (index < 0) begin
           if (unknown == "") unknown = name;
         end else
@@ -134,7 +138,7 @@ module botquil_loop_model (
       end
     end
     $fclose(file);
-    for (k = 0; k < 27; k++)
+    for (k = 0; k < 29; k++)
       if (!seen[k])
         $fatal(1, "model: %s lacks figures (number %0d first)", path, k);
     if (unknown != "")
@@ -156,6 +160,8 @@ module botquil_loop_model (
     check("a0", a0, 10.0, 1e9);
     check("vos", vos, -0.1, 0.1);
     check("droop", droop, -1e3, 1e3);
+    check("e_slope", e_slope, -1.0, 1.0);
+    check("e_level", e_level, 0.0, 3.6);
     for (k = 0; k < corr_points; k++) begin
       check("corr_v", corr_v[k], -3.6, 3.6);
       check("corr_i", corr_i[k], -1e-6, 20e-6);
@@ -197,6 +203,7 @@ module botquil_loop_model (
   real v;             // held correction, VCTRL - VMID
   real v1, v2;        // integrators
   real d_sampled;     // V1 - V2 on Cs
+  real m_sampled;     // (V1 + V2) / 2 when Cs sampled
   real i_sink;        // sink current, A
   real i_tissue;      // current into the tissue at EB, A
   real i_replica;     // replica current, A
@@ -213,6 +220,7 @@ module botquil_loop_model (
     v1        = v_reset;
     v2        = v_reset;
     d_sampled = 0.0;
+    m_sampled = 0.0;
     q_eb      = 0.0;
     v_cw      = 0.0;
     i_sink    = 0.0;
@@ -267,9 +275,13 @@ module botquil_loop_model (
       v1 = v_reset;
       v2 = v_reset;
     end
-    if (SC_SAMPLE && !sample_was) d_sampled = v1 - v2;
+    if (SC_SAMPLE && !sample_was) begin
+      d_sampled = v1 - v2;
+      m_sampled = 0.5 * (v1 + v2);
+    end
+    // the switches' charge moves with the level they sample
     if (SC_STEP && !step_was) begin
-      v         = held(v + a * d_sampled + e);
+      v         = held(v + a * d_sampled + e + e_slope * (m_sampled - e_level));
       d_sampled = 0.0;
     end
     if (CF_SWAP != swap_was) v = held(-rho * v);

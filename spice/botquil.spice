@@ -41,13 +41,6 @@ XCW5    vcas  VSS cparasitic C=60f
 * ----------------------------------------------------------------------------
 * Level shifters, 1.2 V controls to VDDH
 * ----------------------------------------------------------------------------
-* The SC integrator's shifters come first, so that the model's SC deck,
-* which holds them after the analog blocks, draws the same mismatch.
-XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  off sample  sample_n botquil_lshift
-XLS_SC_STEP    VDDL VDDH VSS SC_STEP    off step    step_n   botquil_lshift
-XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   off float   float_n  botquil_lshift
-XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    off swap    swap_n   botquil_lshift
-XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
 XLS_DAC_ON0    VDDL VDDH VSS DAC_ON0    off on0     on0_n    botquil_lshift
 XLS_DAC_ON1    VDDL VDDH VSS DAC_ON1    off on1     on1_n    botquil_lshift
 XLS_DAC_ON2    VDDL VDDH VSS DAC_ON2    off on2     on2_n    botquil_lshift
@@ -63,6 +56,11 @@ XLS_LO_B       VDDL VDDH VSS LO_B       off lb      lb_n     botquil_lshift
 XLS_REP_1      VDDL VDDH VSS REP_1      off rep1    rep1_n   botquil_lshift
 XLS_REP_2      VDDL VDDH VSS REP_2      off rep2    rep2_n   botquil_lshift
 XLS_INT_RST    VDDL VDDH VSS INT_RST    off rst     rst_n    botquil_lshift
+XLS_SC_SAMPLE  VDDL VDDH VSS SC_SAMPLE  off sample  sample_n botquil_lshift
+XLS_SC_STEP    VDDL VDDH VSS SC_STEP    off step    step_n   botquil_lshift
+XLS_CF_FLOAT   VDDL VDDH VSS CF_FLOAT   off float   float_n  botquil_lshift
+XLS_CF_SWAP    VDDL VDDH VSS CF_SWAP    off swap    swap_n   botquil_lshift
+XLS_HOLD_CLR   VDDL VDDH VSS HOLD_CLR   off clr     clr_n    botquil_lshift
 XSENSE         VDDH VDDL VSS off        botquil_vddl_sense
 
 .ends botquil

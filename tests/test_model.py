@@ -13,13 +13,14 @@ pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="never 
 
 # The plan's figures with a straight-line correction: 126 uA DAC, 4 uA
 # correction, g 5 uA/V limited to 0 to 8 uA, a 12, 1:500. C1 and C2 differ,
-# the follower has an offset and rho is above 1, so that a swap of C1 and C2,
-# a lost offset or a wrong sign moves a figure.
+# the follower has an offset, rho is above 1 and e moves with the
+# integrators' level, so that a swap of C1 and C2, a lost offset or slope or
+# a wrong sign moves a figure.
 RATIO, G, FIX = 500.0, 5e-6, 4e-6
 C1, C2 = 30e-12, 30.3e-12
 PLAN = {**{f"i_bit{bit}": 2e-6 * 2 ** bit for bit in range(6)}, **{f"r_bit{bit}": RATIO for bit in range(6)},
         "i_fix": FIX, "rep_fix": FIX / RATIO, "c1": C1, "c2": C2, "v_reset": 0.4, "a": 12.0, "e": 0.01,
-        "rho": 1.02, "a0": 1e5, "vos": 5e-3, "droop": 0.0}
+        "rho": 1.02, "a0": 1e5, "vos": 5e-3, "droop": 0.0, "e_slope": -0.05, "e_level": 1.2}
 
 # The orbit holds to the model's exact sums within this, far under the
 # 4P/(gT) of about 0.5 V between A and B
@@ -44,7 +45,8 @@ def orbit_blocks(values, code=63):
     return Blocks(i_dac=i_dac, i_fix=values["i_fix"], i_var0=FIX, g=G,
                   k_dac=1 / (ratio * values["c1"]), k_dac2=1 / (ratio * values["c2"]),
                   k_cor=1 / (RATIO * values["c2"]), a=values["a"], e=values["e"], rho=values["rho"],
-                  v_open=values["vos"] * values["a0"] / (1 + values["a0"]))
+                  v_open=values["vos"] * values["a0"] / (1 + values["a0"]), v_reset=values["v_reset"],
+                  e_slope=values["e_slope"], e_level=values["e_level"])
 
 
 @pytest.fixture(scope="module")
@@ -68,6 +70,8 @@ def test_orbit_tells_the_integrators_apart():
     swapped = {**PLAN, "c1": C2, "c2": C1}
     assert abs(settled_pair(orbit_blocks(swapped), 1)[0] - settled_pair(orbit_blocks(PLAN), 1)[0]) > 0.05
     assert abs(settled_pair(orbit_blocks({**PLAN, "e": -PLAN["e"]}), 1)[0]
+               - settled_pair(orbit_blocks(PLAN), 1)[0]) > 0.01
+    assert abs(settled_pair(orbit_blocks({**PLAN, "e_slope": 0.0}), 1)[0]
                - settled_pair(orbit_blocks(PLAN), 1)[0]) > 0.01
 
 
@@ -107,7 +111,8 @@ def test_reversed_step_diverges(tmp_path):
 def test_compression_slows_a_far_start(tmp_path):
     """A start on the table's flat end is removed more slowly than on its slope."""
     folder = tmp_path
-    loop_model = model.Model(folder, write(folder / "params.txt", {**PLAN, "e": 0.0, "rho": 1.0, "c2": C1}))
+    loop_model = model.Model(folder, write(folder / "params.txt", {**PLAN, "e": 0.0, "e_slope": 0.0, "rho": 1.0,
+                                                                       "c2": C1}))
     near = loop_model.run("near", periods=3, start_mv=100.0)
     far = loop_model.run("far", periods=3, start_mv=1100.0)
     assert abs(near[2].state) / 0.1 < abs(far[2].state) / 1.1
@@ -160,7 +165,7 @@ def test_unknown_figure_stops_the_model(tmp_path):
 
 
 @pytest.mark.parametrize("name, value", [("c1", 0.0), ("e", 5.0), ("vos", 5.0), ("rho", 12.0), ("r_bit3", 0.0),
-                                         ("i_bit5", 64.0)])
+                                         ("e_slope", 5.0), ("i_bit5", 64.0)])
 def test_implausible_figure_stops_the_model(tmp_path, name, value):
     with pytest.raises(ngspice.SimulationError, match="outside"):
         model.Model(tmp_path, write(tmp_path / "params.txt", {**PLAN, name: value})).run("implausible", periods=2)
