@@ -53,6 +53,7 @@ TERMINAL_START = 1.2
 # Bond pad and lead on each terminal, pF. Without them the terminal holds only
 # junction capacitance, and the time step collapses where a phase ends.
 PAD_PF = 10.0
+SOLVER_OPTIONS = ".options method=gear gmin=1e-15 klu reltol=5e-4"
 
 
 BLOCK_FIGURES = ["vmid", "i_dac", "i_fix", "i_var0", "g", "r_dac", "r_cor", "c1", "c2", "v_int", "v_reset",
@@ -202,7 +203,7 @@ def channel_body(setting, edges, figures, start, loop_enable, columns, rs=RS, pa
         "* The idle cycles carry no analog edge, so the largest step is 2 us. At",
         "* reltol 1e-3 the step stopped as CF_FLOAT rose, with SINK and Cf floating",
         "* on junctions.",
-        ".options method=gear gmin=1e-15 klu reltol=5e-4",
+        SOLVER_OPTIONS,
         f".tran 0.1u {stop:.9g} 0 {MAX_STEP:.6g}",
         ".control",
         "set num_threads=1",
@@ -363,7 +364,18 @@ def main():
                                   options.pad_pf, code, step)
         stage_cosim(setting)
         cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
+        try:
+            log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
+        except ngspice.SimulationError:
+            # KLU's pivoting lost the operating point from one sample's start
+            # state, where the default sparse solver finds it
+            first = setting.folder / "channel.log"
+            if "could not be simulated" not in first.read_text():
+                raise
+            first.rename(setting.folder / "channel_klu.log")
+            print("channel: no operating point with KLU, run again with the default sparse solver")
+            body = body.replace(SOLVER_OPTIONS, SOLVER_OPTIONS.replace(" klu", ""))
+            log = run_deck(setting, "channel", "whole channel, four periods", body, 40)
         ngspice.figures(log, [])
         data = ngspice.table(setting.folder / "channel.txt", columns, stop)
         if options.open_loop:

@@ -293,8 +293,9 @@ which the loop does not see, so RST_N is asserted between pulses only.
 ============================
 
 Every figure below comes from the signoff run of every configuration made by
-.ci/run on a clean clone of commit 1e86e49 (2026-12-23, empty HOME, 8 cores),
-unless its row names another run. The view says what was simulated.
+.ci/run on a clean clone of commit 6a4b762 (2026-12-23, empty HOME, 8 cores),
+unless its row names another run. The kit's analog pad sits on EA and EB, with
+10 pF of pad and lead on each, in every bench that drives the electrode. The view says what was simulated.
 "Extracted array" means that the DAC unit array was simulated from its drawn
 layout with extracted capacitance while the other blocks were schematics
 with estimated wire loads; signoff labels such a figure "on the schematic".
@@ -322,23 +323,23 @@ The table below holds every requirement of the specification.
      - Bench
    * - Residual at code 63, skew -1, 0 and +1 (nA)
      - 100
-     - 4.19
-     - 8.70
-     - 0.87
+     - 3.94
+     - 8.30
+     - 0.78
      - extracted array
      - loop
    * - Residual over 10 mismatch seeds, skew -1, 0 and +1 (nA)
      - 100
-     - 8.18
-     - 13.99
-     - 4.14
+     - 9.10
+     - 14.82
+     - 4.46
      - model
      - model
    * - Residual over periods 7 to 10 after a code step from 10 to 63, 10 seeds (nA)
      - 100
-     - 8.18
-     - 13.88
-     - 4.15
+     - 9.10
+     - 14.79
+     - 4.49
      - model
      - model
    * - DAC INL over 10 seeds (LSB)
@@ -364,9 +365,9 @@ The table below holds every requirement of the specification.
      - compliance
    * - Error integrator phase margin, worst of step, hold and follower (deg)
      - 60
-     - 87.2
+     - 86.9
      - 89.7
-     - 71.4
+     - 71.1
      - extracted array
      - integ_pm
    * - Supply current without stimulation and correction (uA)
@@ -378,22 +379,22 @@ The table below holds every requirement of the specification.
      - loop
    * - Model against transistors, skew +1 and -1 (nA)
      - 20
-     - 0.52
-     - 0.55
-     - 0.92
+     - 0.47
+     - 0.47
+     - 0.67
      - extracted array and model
      - loop
    * - Residual, stretch (nA)
      - 25
-     - 4.19
-     - 8.70
-     - 0.87
+     - 3.94
+     - 8.30
+     - 0.78
      - extracted array
      - loop
    * - DC drift across Cw over 1000 periods, 10 seeds, stretch (mV)
      - 50
-     - 9.0
-     - 14.6
+     - 9.6
+     - 15.3
      - 5.0
      - model
      - model
@@ -418,65 +419,64 @@ beside the specification. All come from the loop bench (extracted array).
      - Fast
    * - Residual at skew -1 / 0 / +1, signed (nA)
      -
-     - +4.19 / +0.55 / -3.56
-     - +8.70 / +0.52 / -7.95
-     - -0.87 / -0.67 / -0.47
+     - +3.94 / +0.35 / -3.57
+     - +8.30 / +0.17 / -8.09
+     - -0.78 / -0.68 / -0.51
    * - Model residual at skew -1 / +1, signed (nA)
      -
-     - +3.67 / -3.67
-     - +8.15 / -8.15
-     - +0.05 / -0.05
+     - +3.47 / -3.47
+     - +7.83 / -7.83
+     - -0.16 / +0.16
    * - Settling between pairs (2, 3) and (3, 4) (nA)
      - 2
-     - 0.53
-     - 0.36
-     - 0.97
+     - 0.31
+     - 0.15
+     - 0.94
    * - Handover at the end of period 1 against the model (mV)
      - 20
-     - 6.0
-     - 4.4
-     - 9.9
+     - 3.4
+     - 1.0
+     - 5.6
    * - Loop gain L from the block benches
      - 0.6 to 1.4
-     - 0.905
-     - 0.636
-     - 1.336
+     - 0.906
+     - 0.642
+     - 1.335
    * - Start 200 mV off: tracking against the model (mV)
      - 20
-     - 5.8
-     - 5.4
-     - 12.6
+     - 2.3
+     - 1.3
+     - 8.2
    * - Start 200 mV off: error left after each period
      - 0.6
-     - 0.09
-     - 0.49
-     - 0.599
+     - 0.20
+     - 0.52
+     - 0.53
    * - Largest electrode terminal voltage (V)
      -
-     - 3.66
-     - 3.35
-     - 3.93
+     - 3.30
+     - 2.99
+     - 3.61
    * - Largest voltage across a bridge device or sink output cascode (V)
      - 3.6
-     - 3.31
-     - 3.00
-     - 3.604
+     - 3.305
+     - 3.005
+     - 3.603
    * - Whole-channel transient, ngspice CPU (s)
      -
-     - 394 to 397
-     - 393 to 398
-     - 356 to 382
+     - 351 to 354
+     - 354 to 362
+     - 331 to 339
 
-At fast the start error falls by 0.599 a period against the 0.6 that the row
-allows, so the offset start is close to its limit there. The largest device
-voltage at fast is 3.6 mV over the project's 3.6 V rule, across the high
-sides' gate inputs, which a level shifter's falling edge drives under VSS
-(section 14).
+The largest device voltage at fast is 3.3 mV over the project's 3.6 V rule,
+across the high sides' gate inputs, which a level shifter's edge drives past
+a rail (section 14).
 
-At the smallest series resistance (10 Ohm, fast, skew +1, with 10 pF of pad
-and lead on each terminal) the loop leaves 0.48 nA, the terminal reaches
-3.84 V and the largest device voltage is 3.605 V (make low-rs, signoff sim of
-2026-12-23 on the commit that added the pad option, extracted array).
+At the smallest series resistance (10 Ohm, skew +1, with the pads and 10 pF
+of pad and lead on each terminal) the loop leaves 3.58 nA at typical and
+0.44 nA at fast, the terminal reaches 3.41 V and 3.70 V, and the pads carry
+10.2 and 38.5 pC both ways over the last pair (make low-rs, signoff sim of
+2026-12-23 on commit 6a4b762, extracted array).
 
 6.3 Blocks
 ----------
@@ -497,15 +497,15 @@ its extracted layout. The benches lshift, bridge and power are schematics.
      - Bench
    * - DAC INL / DNL with cascodes and bias, 10 seeds (LSB)
      - 0.5
-     - 0.077 / 0.155
-     - 0.082 / 0.164
-     - 0.070 / 0.141
+     - 0.068 / 0.097
+     - 0.071 / 0.101
+     - 0.063 / 0.091
      - dac_full
    * - Level-shifter delay, rising / falling, 1 pF (ns)
      - 200
-     - 21.3 / 21.8
-     - 30.6 / 32.3
-     - 17.7 / 17.7
+     - 21.9 / 22.5
+     - 31.8 / 33.4
+     - 18.2 / 18.2
      - lshift
    * - Level-shifter fail-safe after VDDL is lost (us)
      - 20
@@ -521,9 +521,9 @@ its extracted layout. The benches lshift, bridge and power are schematics.
      - lshift
    * - Level-shifter device voltage (V)
      - 3.6
-     - 3.34
-     - 3.04
-     - 3.638
+     - 3.33
+     - 3.03
+     - 3.635
      - lshift
    * - VDDL sense trips falling / releases rising (V)
      - 0.75 / 1.08
@@ -539,27 +539,27 @@ its extracted layout. The benches lshift, bridge and power are schematics.
      - bridge
    * - Open bridge leakage (nA)
      - 5
-     - 0.002
+     - 0.0001
      - 0.000
-     - 0.35
+     - 0.016
      - bridge
    * - Residual moved by the open high sides, Rs 5 kOhm and 10 Ohm (nA)
      - 3
-     - 0.12
-     - 0.004
-     - 1.05
+     - 0.51
+     - 0.89
+     - 0.39
      - bridge_onset
    * - Second-phase onset, device voltage (V)
      - 3.6
-     - 3.31
-     - 3.04
-     - 3.606
+     - 3.305
+     - 3.005
+     - 3.604
      - bridge_onset
    * - Electrode current after VDDH up with VDDL at 0 / VDDL stepped off / VDDL ramped down (nA)
      - 100
-     - 0.0003 / 0.012 / 0.002
-     - 0.0003 / 0.0002 / 0.0001
-     - 0.0003 / 0.009 / 0.022
+     - 0.0000 / 0.049 / 0.154
+     - 0.0000 / 0.006 / 0.010
+     - 0.0000 / 0.31 / 0.91
      - power
 
 7 Charge balance
@@ -569,8 +569,8 @@ The table below compares the open loop (LOOP_EN low, correction held at
 4 uA in both phases) with the closed loop at skew +1, where every cathodic
 phase is 1 % long. The open-loop figures are recorded runs outside CI,
 `make open-loop` and its equivalent at slow and fast (signoff sim of commit
-1e86e49, 2026-12-23, extracted array); the closed-loop figures are the CI
-run's.
+1e86e49, 2026-12-23, extracted array, before the pads were added); the
+closed-loop figures are the CI run's, with the pads.
 
 .. list-table::
    :header-rows: 1
@@ -584,17 +584,17 @@ run's.
    * - typical
      - 130.25
      - 130.26
-     - 3.56
+     - 3.57
      - 97.3 %
    * - slow
      - 129.73
      - 129.74
-     - 7.95
-     - 93.9 %
+     - 8.09
+     - 93.8 %
    * - fast
      - 130.76
      - 130.79
-     - 0.47
+     - 0.51
      - 99.6 %
 
 What the loop leaves is mostly the state gain of the Cf reversal, rho of
@@ -615,8 +615,8 @@ transistors' (loop_offset, typical, skew +1, CI run).
 ==========
 
 The model bench runs the block benches at each of 10 fixed mismatch seeds
-at every corner and then the model. The worst residual is 13.99 nA (slow,
-seed 3), and the DC drift across Cw after 1000 periods is at most 14.6 mV.
+at every corner and then the model. The worst residual is 14.82 nA (slow,
+seed 9), and the DC drift across Cw after 1000 periods is at most 15.3 mV.
 The DAC's INL and DNL over the same seeds come from the extracted array
 alone (dac_lin), and the whole DAC with its cascodes and bias (dac_full)
 gives 0.082 and 0.164 LSB at worst.
@@ -717,45 +717,53 @@ model took at each corner without mismatch (model bench, CI run).
      - 3.94
      - 6.90
    * - Correction at v = -1.2 V / +1.2 V (uA)
-     - 0.00 / 7.80
-     - 0.00 / 6.27
+     - 0.00 / 7.79
+     - 0.01 / 6.26
      - 0.00 / 8.13
    * - Copy ratio of the DAC / of the correction
-     - 495.1 / 498.9
+     - 495.2 / 498.9
      - 480.6 / 496.3
-     - 511.2 / 504.2
+     - 511.1 / 504.2
    * - C1 / C2 (pF)
      - 30.07 / 30.07
      - 33.07 / 33.07
      - 27.07 / 27.07
    * - SC step gain a
-     - 13.23
-     - 13.24
-     - 13.22
+     - 13.25
+     - 13.35
+     - 13.21
    * - Constant step error e (mV)
-     - -27.0
-     - -34.0
-     - -15.8
+     - -14.8
+     - -17.3
+     - -14.3
+   * - Level L of e, and e at the low level (V / mV)
+     - 1.99, -14.8 / 0.69, 48.6
+     - 1.85, -17.3 / 0.79, 34.5
+     - 2.14, -14.3 / 0.56, 63.3
+   * - Slope s of e with the level (mV/V)
+     - -48.6
+     - -48.9
+     - -49.0
    * - State gain rho
-     - 1.0148
-     - 1.0142
      - 1.0152
+     - 1.0140
+     - 1.0157
    * - Amplifier DC gain (dB) / offset (mV)
-     - 101.3 / -0.036
-     - 103.9 / -0.021
-     - 98.5 / -0.072
+     - 101.6 / -0.109
+     - 101.1 / -0.101
+     - 103.8 / -0.103
    * - Loop gain L
-     - 0.905
-     - 0.636
-     - 1.336
-   * - Settled pair A / B at skew -1 (mV)
-     - -237 / 285
-     - 373 / -326 (skew +1)
+     - 0.906
+     - 0.642
+     - 1.335
+   * - Settled pair A / B at the worst skew (mV)
+     - 284 / -237
+     - -324 / 374
      - -168 / 212
    * - Settled correction in the second phase, A / B (uA)
-     - 2.83 / 5.50
-     - 5.48 / 2.73
-     - 2.92 / 5.53
+     - 5.50 / 2.83
+     - 2.74 / 5.48
+     - 2.93 / 5.53
 
 The closed-form two-period orbit of the loop equation is kept as a test of
 the model (tests/test_model.py): with a straight-line correction the model's

@@ -781,3 +781,22 @@ Fix
    before the transient, so no step crosses the sense edge at 1 us. The
    profile is the same, and typical and fast give the same figures as before
    (signoff sim of 2026-12-23: 0.0102 nA after the ramp at slow, 182 CPU s).
+
+44. Whole channel without an operating point on one mismatch sample
+-------------------------------------------------------------------
+
+Symptom
+   loop_step at typical, sample 2, stopped before its transient with "the
+   operating point could not be simulated successfully" (CI run of commit
+   6a4b762), so loop_step_agreement had one figure of two. Sample 1 ran.
+
+Cause
+   With KLU, gmin stepping and source stepping both failed from that
+   sample's start state. The default sparse solver found the operating point
+   by dynamic gmin stepping from the same deck (hand run of the CI run's
+   folder).
+
+Fix
+   The loop bench runs the channel again with the default sparse solver when
+   the operating point fails with KLU, and keeps the first log as
+   channel_klu.log. No transient operating point is taken in either run.

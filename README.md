@@ -48,53 +48,63 @@ signoff/pending.
 
 The table below gives the main figures with their view and the run that made
 them. The run is the signoff run of every configuration made by .ci/run on a
-clean clone of commit 1e86e49 (2026-12-23, empty HOME, 8 cores), unless a row
+clean clone of commit 6a4b762 (2026-12-23, empty HOME, 8 cores), unless a row
 names another. "Extracted array" means that the DAC array was simulated from
 its drawn layout with extracted capacitance while the other blocks were
 schematics with estimated wire loads; signoff labels such a figure "on the
 schematic". "Model" is the SystemVerilog loop model with the block figures
-of the same corner and seed. The datasheet holds every row, the model's
-figures, the supply current by block, the amplifier's stability, start-up and
-a noise estimate.
+of the same corner and seed. The kit's analog pad sits on each electrode
+terminal in every bench that drives the electrode. The datasheet holds every
+row, the model's figures, the supply current by block, the amplifier's
+stability, start-up and a noise estimate.
 
 | Figure | Limit | Typical | Slow | Fast | View | Run |
 |---|---|---|---|---|---|---|
-| Residual, worst of skew -1, 0, +1 (nA) | 100 | 4.19 | 8.70 | 0.87 | extracted array | loop |
-| Residual over 10 mismatch seeds (nA) | 100 | 8.18 | 13.99 | 4.14 | model | model |
-| Residual over periods 7 to 10 after a code step 10 to 63, 10 seeds (nA) | 100 | 8.18 | 13.88 | 4.15 | model | model |
-| Open-loop residual at skew +1 (nA) | | 130.25 | 129.73 | 130.76 | extracted array | open_loop, signoff sim of commit 1e86e49 |
-| Model against transistors, skew +-1 (nA) | 20 | 0.52 | 0.55 | 0.92 | extracted array and model | loop |
-| Settling between pairs (nA) | 2 | 0.53 | 0.36 | 0.97 | extracted array | loop |
-| Handover at the end of period 1 (mV) | 20 | 6.0 | 4.4 | 9.9 | extracted array | loop |
-| Start 200 mV off: tracking (mV) / error left per period | 20 / 0.6 | 5.8 / 0.09 | 5.4 / 0.49 | 12.6 / 0.599 | extracted array | loop_offset, skew +1 |
-| Loop gain L (own range 0.6 to 1.4) | | 0.905 | 0.636 | 1.336 | extracted array | loop (block benches) |
-| DC drift across Cw over 1000 periods, 10 seeds, stretch (mV) | 50 | 9.0 | 14.6 | 5.0 | model | model |
-| Supply current, excluding stimulation (uA) | 40 | 29.6 | 28.8 | 31.1 | extracted array | loop |
+| Residual, worst of skew -1, 0, +1 (nA) | 100 | 3.94 | 8.30 | 0.78 | extracted array | loop |
+| Residual over 10 mismatch seeds (nA) | 100 | 9.10 | 14.82 | 4.46 | model | model |
+| Residual over periods 7 to 10 after a code step 10 to 63, 10 seeds (nA) | 100 | 9.10 | 14.79 | 4.49 | model | model |
+| First pair after a code step 10 to 63 or 63 to 1, 10 seeds (nA) | 100 | 94.4 | 110.3 | 73.3 | model | model |
+| Model against transistors, skew +-1 (nA) | 20 | 0.47 | | | extracted array and model | loop |
+| Code step 10 to 63 from period 2, model against transistors, sample 1 (nA) | 20 | 4.70 | | | extracted array and model | loop_step |
+| Settling between pairs (nA) | 2 | 0.31 | 0.15 | 0.94 | extracted array | loop |
+| Handover at the end of period 1 (mV) | 20 | 3.4 | 1.0 | 5.6 | extracted array | loop |
+| Start 200 mV off: tracking (mV) / error left per period | 20 / 0.6 | 2.3 / 0.20 | 1.3 / 0.52 | 8.2 / 0.53 | extracted array | loop_offset, skew +1 |
+| Loop gain L (own range 0.6 to 1.4) | | 0.906 | 0.642 | 1.335 | extracted array | loop (block benches) |
+| DC drift across Cw over 1000 periods, 10 seeds, stretch (mV) | 50 | 9.6 | 15.3 | 5.0 | model | model |
+| Supply current, excluding stimulation (uA) | 40 | 29.6 | | | extracted array | loop |
 | DAC INL / DNL, array alone, 10 seeds (LSB) | 0.5 | 0.097 / 0.175 | 0.103 / 0.185 | 0.089 / 0.160 | extracted array | dac_lin |
-| Full-scale error into 5 kOhm and Cw (%) | 2 | | 0.0022 | | extracted array | compliance |
-| Integrator phase margin, worst of three (deg) | 60 | 87.2 | 89.7 | 71.4 | extracted array | integ_pm |
-| Largest device voltage, bridge and sink outputs (V) | 3.6 | 3.31 | 3.00 | 3.604 | extracted array | loop |
-| Level-shifter device voltage (V) | 3.6 | 3.34 | 3.04 | 3.638 | schematic | lshift |
-| Second-phase onset, device voltage (V) | 3.6 | 3.31 | 3.04 | 3.606 | extracted array | bridge_onset |
+| Full-scale error into 5 kOhm and Cw (%) | 2 | | 0.0065 | | extracted array | compliance |
+| Integrator phase margin, worst of three (deg) | 60 | 86.9 | 89.7 | 71.1 | extracted array | integ_pm |
+| Electrode current after VDDH up / VDDL stepped off / VDDL ramped down (nA) | 100 | 0.00 / 0.05 / 0.15 | 0.00 / 0.006 / 0.010 | 0.00 / 0.31 / 0.91 | schematic | power |
+| Open bridge leakage (nA) | 5 | 0.0001 | 0.0000 | 0.016 | schematic | bridge |
+| Onset: residual moved by the open high sides (nA) | 3 | 0.51 | 0.89 | 0.39 | extracted array | bridge_onset |
+| Largest device voltage, bridge and sink outputs (V) | 3.6 | 3.305 | 3.005 | 3.603 | extracted array | loop |
+| Level-shifter device voltage (V) | 3.6 | 3.331 | 3.026 | 3.635 | schematic | lshift |
+| Second-phase onset, device voltage (V) | 3.6 | 3.305 | 3.005 | 3.604 | extracted array | bridge_onset |
 | Sequencer bench failures / unknown outputs after reset (RTL and routed) | 0 | 0 / 0 and 0 | | | logic | seq_bench, seq_flow |
-| Sequencer setup / hold slack, slow and fast Liberty, 5 % derate (ns) | 0 | 15993.9 / 0.102 | | | logic | seq_flow |
+| Sequencer setup / hold slack, slow and fast Liberty, 5 % derate (ns) | 0 | 15993.9 / 0.105 | | | logic | seq_flow |
 | Sequencer router violations | 0 | 0 | | | logic | seq_flow |
 
-The loop removes 97.3 % of the open-loop residual at typical, 93.9 % at slow
-and 99.6 % at fast. The residual stretch target of 25 nA is met at every
-corner, on transistors and over the mismatch set. Three of the project's own
-rows are not met and stand in signoff/pending with their attempts: the
-largest device voltage at fast in the whole channel (3.604 V), in the onset
-bench (3.606 V) and in the level shifter (3.638 V), each an overshoot of a
-few millivolts past a rail for about a nanosecond at VDDH = 3.6 V.
+The residual stretch target of 25 nA is met at every corner, on transistors
+and over the mismatch set. Five of the project's own rows are not met and
+stand in signoff/pending with their figures. The largest device voltage at
+fast in the whole channel (3.603 V), in the onset bench (3.604 V) and in the
+level shifter (3.635 V) are overshoots of a few millivolts past a rail for
+about a nanosecond at VDDH = 3.6 V, out of reach after three recorded
+attempts each (doc/records). The model's first pair after a code step
+reaches 110.3 nA at slow, since the model carries the SC step's change with
+the integrators' level (doc/failures.rst, entry 42). The transistor code
+step at typical agrees with the model within 4.70 nA on sample 1, and on
+sample 2 the whole channel's operating point fails from that sample's start
+state.
 
 The drawn array alone has its own configuration, signoff/botquil_dac_array,
 which ended SIGNOFF PASS in the same run: zero DRC errors, LVS matching 64
 devices and 9 ports, 102.7 um by 61.9 um (6,360 um2). The four planted faults
 were caught: the correction sign reversed in the SC sampling switches
 (model_residual_nominal, 522 nA), the Miller capacitor cut to a fifth
-(integrator_pm, 27.1 deg at fast), a unit of bit 5 wired to bit 4 in the
-layout (lvs) and a lead that never toggles (sequencer_bench, 386 failed
+(integrator_pm, 26.2 deg at fast), a unit of bit 5 wired to bit 4 in the
+layout (lvs) and a lead that never toggles (sequencer_bench, 565 failed
 checks).
 
 ![Electrode current over one period, typical, skew +1](doc/plots/electrode_current.png)
@@ -115,21 +125,26 @@ typical, skew +1.
 | Commit 953a5bb, 968 MOS with a sense in every shifter, 0.5 us step | 748 | signoff sim, 2026-12-22 |
 | Commit 422cfed, shared sense, 2 us step, KLU | 354 | signoff run in .ci/run, 2026-12-23 |
 | Commit 1e86e49 | 394 | signoff run in .ci/run, 2026-12-23 |
+| Commit eb0c76d | 356 | signoff run in .ci/run, 2026-12-23 |
+| Commit aaf99ae, pads on EA and EB, event clock | 374 | signoff run in .ci/run, 2026-12-23 |
+| Commit 6a4b762 | 353 | signoff run in .ci/run, 2026-12-23 |
 
-Every loop run stays under 8 CPU minutes (356 to 398 s). The whole of .ci/run
-on commit 1e86e49 took 1,255 s of wall time and 118.2 CPU minutes, under the
-200 CPU minutes that a 2-core machine can spend within its 120-minute limit.
-The same figures came out of .ci/run on commit 1495efe with the machine under
-more load, where the loop runs took 455 to 503 CPU seconds and the whole run
-149.0 CPU minutes (1,373 s of wall time).
-The model bench (33 runs of about 35 s), the sequencer's flow (about 320 s)
-and the two new faults added about 17 CPU minutes to the 101.2 of the release
-before it.
+The pads and their lead capacitance made the channel stiffer, and the event
+clock, whose breakpoints replace a clock source's edges, took back what they
+cost (249 s against 356 s in one session of signoff sim runs, before the
+reset through two dark periods was added). Every loop run of the last CI run
+took 329 to 362 CPU s for the channel. The whole of .ci/run on commit 6a4b762
+took 1,463 s of wall time and 155.1 CPU minutes, under the 200 CPU minutes
+that a 2-core machine can spend within its 120-minute limit. The model
+bench's block decks take about 80 CPU s a run, and a loop bench takes the
+block figures of its corner and seed from the first bench that ran the decks
+(build/model_cache, keyed by the decks' and netlists' text), which saves a
+model run in each of the 14 loop runs.
 
 ### 2.2 Crossings
 
 The short block benches ran at the four crossings of the specification's
-ranges in signoff/botquil_crossings (same run). slow_cold_high is ss, 3.6 V,
+ranges in signoff/botquil_crossings (same run, commit 6a4b762). slow_cold_high is ss, 3.6 V,
 VDDL 1.08 V, -20 C with wcs passives; fast_hot_low is ff, 3.0 V, 85 C with
 bcs passives; ss_bcs is ss, 3.0 V, -20 C with bcs passives; ff_wcs is ff,
 3.6 V, 85 C with wcs passives. The table below gives the worst figure of each
@@ -137,18 +152,18 @@ bench there, all from schematics.
 
 | Figure | Limit | slow_cold_high | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| Loop gain L | 0.6 to 1.4 | 0.638 | 1.333 | 1.202 | 0.735 |
+| Loop gain L | 0.6 to 1.4 | 0.643 | 1.332 | 1.202 | 0.739 |
 | Replica current droop at the top of a 268 nA ramp (%) | 1 | 0.069 | 0.029 | 0.174 | 0.036 |
-| Integrator phase margin (deg) | 60 | 89.3 | 71.5 | 82.7 | 87.9 |
-| Full-scale error into 5 kOhm and Cw (%) | 2 | 0.010 | 0.006 | 0.002 | 0.029 |
+| Integrator phase margin (deg) | 60 | 89.3 | 71.2 | 82.4 | 87.6 |
+| Full-scale error into 5 kOhm and Cw (%) | 2 | 0.024 | 0.011 | 0.006 | 0.042 |
 | DAC INL / DNL, nominal devices (LSB) | 0.5 | 0.003 / 0.003 | 0.002 / 0.002 | 0.003 / 0.003 | 0.002 / 0.002 |
-| Bridge drop, high / low side (mV) | 50 | 31 / 41 | 34 / 37 | 35 / 40 | 29 / 37 |
-| Open bridge leakage (nA) | 5 | 0.000 | 0.33 | 0.000 | 0.35 |
-| Onset: residual moved by open high sides (nA) | 3 | 0.005 | 0.96 | 0.003 | 1.10 |
-| Onset: largest device voltage (V) | 3.6 | 3.606 | 3.006 | 3.039 | 3.606 |
+| Bridge drop, high / low side (mV) | 50 | 32 / 41 | 34 / 38 | 35 / 41 | 29 / 38 |
+| Open bridge leakage (nA) | 5 | 0.000 | 0.035 | 0.000 | 0.016 |
+| Onset: residual moved by open high sides (nA) | 3 | 1.14 | 0.36 | 0.73 | 0.47 |
+| Onset: largest device voltage (V) | 3.6 | 3.604 | 3.006 | 3.006 | 3.604 |
 | Level-shifter fail-safe (us) | 20 | 0.56 | 0.84 | 1.17 | 0.64 |
-| Level-shifter delay, rise / fall (ns) | 200 | 31.9 / 33.5 | 20.3 / 20.1 | 26.4 / 27.8 | 20.5 / 20.3 |
-| Level-shifter device stress (V) | 3.6 | 3.643 | 3.038 | 3.047 | 3.636 |
+| Level-shifter delay, rise / fall (ns) | 200 | 33.3 / 34.8 | 20.9 / 20.7 | 27.4 / 28.9 | 21.1 / 20.9 |
+| Level-shifter device stress (V) | 3.6 | 3.630 | 3.037 | 3.032 | 3.634 |
 
 Every block works at every crossing. The loop gain is lowest at slow and
 cold and highest at fast and hot at low supply, both inside the range. The
@@ -164,13 +179,25 @@ terminal, and an open low side holds its gate on SINK, so the open high side
 conducts 4.2 pC a pulse at fast with Rs = 10 Ohm (1.05 nA of residual) where
 it conducted 176 pC (44 nA) before (bridge_onset). The closed low side,
 gated at VDDH, holds SINK under VDDH, so the DAC cascodes stay under 3.6 V.
-`make low-rs` runs the whole loop at fast, skew +1, with Rs = 10 Ohm and
-10 pF of pad and lead on each terminal, which the solver needs at the second
-phase's onset (doc/failures.rst, entry 18). It gave a residual of 0.48 nA,
-settling 0.81 nA, a largest terminal voltage of 3.84 V and a largest device
-voltage of 3.605 V, the same high-side gate overshoot as at 5 kOhm (signoff
-sim of 2026-12-23 on the commit that added the pad option,
-extracted array).
+`make low-rs` runs the whole loop at fast and at typical, skew +1, with
+Rs = 10 Ohm, the kit's analog pad on each terminal and 10 pF of pad and lead
+on each, which the solver needs at the second phase's onset (doc/failures.rst,
+entry 18). The table below gives its figures (signoff sim of 2026-12-23 on
+commit 6a4b762, extracted array). The pads carry charge both ways within a
+pair, and the residual stays within 0.3 nA of the model's, which has no pads.
+
+| Figure | Typical | Fast |
+|---|---|---|
+| Residual (nA) | 3.58 | 0.44 |
+| Model residual, same blocks (nA) | 3.47 | 0.16 |
+| Settling between pairs (nA) | 0.36 | 0.78 |
+| Charge through both pads over the last pair (pC) | 10.2 | 38.5 |
+| Largest terminal voltage (V) | 3.41 | 3.70 |
+| Largest device voltage (V) | 3.305 | 3.603 |
+| CPU time of the channel (s) | 373 | 365 |
+
+At fast the largest device voltage is the high-side gate overshoot of
+channel_device_stress, which stands in signoff/pending.
 
 ## 3 Setting up and running
 
