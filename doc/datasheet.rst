@@ -293,7 +293,7 @@ which the loop does not see, so RST_N is asserted between pulses only.
 ============================
 
 Every figure below comes from the signoff run of every configuration made by
-.ci/run on a clean clone of commit 6a4b762 (2026-12-23, empty HOME, 8 cores),
+.ci/run on a clean clone of commit 25893a4 (2026-12-23, empty HOME, 8 cores),
 unless its row names another run. The kit's analog pad sits on EA and EB, with
 10 pF of pad and lead on each, in every bench that drives the electrode. The view says what was simulated.
 "Extracted array" means that the DAC unit array was simulated from its drawn

@@ -176,6 +176,12 @@ def load_correction_settling(folder):
         raise InputError(f"{log}: {len(periods)} period lines, at least 2 expected")
     starts, states = np.array(periods).T
 
+    # The model's times start at its own reset, the channel's after two dark
+    # periods, so the model's second period is aligned with the channel's.
+    second = clock.rising_edges(loop.FIRST_EDGE, 2 * clock.PERIOD_CYCLES, SKEW, 2)[clock.PERIOD_CYCLES]
+    starts = starts - starts[1] + second
+    starts, states = starts[1:], states[1:]
+
     command = one(folder, "**/command.log.cmd")
     match = re.search(r"--offset-mv[ =](\S+?)'?(\s|$)", command.read_text())
     if not match:
@@ -305,7 +311,7 @@ def draw_correction_settling(data, path):
     axis.plot(data["model_starts"] * 1e3, data["model_states"] * 1e3, "o", color="tab:red", ms=5,
               label="model, state held through each period's phases")
     axis.axhline(0, color="black", lw=0.5)
-    axis.set_xlim(0, data["time"][-1] * 1e3)
+    axis.set_xlim(data["model_starts"][0] * 1e3 - 2.5, data["time"][-1] * 1e3)
     axis.set_xlabel("time (ms)", fontsize=9)
     axis.set_ylabel("VCTRL - VMID (mV)", fontsize=9)
     axis.set_title(title(f"Correction settling from a {data['offset_mv']:g} mV offset", data, skew=True), fontsize=10)

@@ -48,7 +48,7 @@ signoff/pending.
 
 The table below gives the main figures with their view and the run that made
 them. The run is the signoff run of every configuration made by .ci/run on a
-clean clone of commit 6a4b762 (2026-12-23, empty HOME, 8 cores), unless a row
+clean clone of commit 25893a4 (2026-12-23, empty HOME, 8 cores), unless a row
 names another. "Extracted array" means that the DAC array was simulated from
 its drawn layout with extracted capacitance while the other blocks were
 schematics with estimated wire loads; signoff labels such a figure "on the
@@ -65,7 +65,7 @@ stability, start-up and a noise estimate.
 | Residual over periods 7 to 10 after a code step 10 to 63, 10 seeds (nA) | 100 | 9.10 | 14.79 | 4.49 | model | model |
 | First pair after a code step 10 to 63 or 63 to 1, 10 seeds (nA) | 100 | 94.4 | 110.3 | 73.3 | model | model |
 | Model against transistors, skew +-1 (nA) | 20 | 0.47 | | | extracted array and model | loop |
-| Code step 10 to 63 from period 2, model against transistors, sample 1 (nA) | 20 | 4.70 | | | extracted array and model | loop_step |
+| Code step 10 to 63 from period 2, model against transistors, samples 1 and 2 (nA) | 20 | 5.57 | | | extracted array and model | loop_step |
 | Settling between pairs (nA) | 2 | 0.31 | 0.15 | 0.94 | extracted array | loop |
 | Handover at the end of period 1 (mV) | 20 | 3.4 | 1.0 | 5.6 | extracted array | loop |
 | Start 200 mV off: tracking (mV) / error left per period | 20 / 0.6 | 2.3 / 0.20 | 1.3 / 0.52 | 8.2 / 0.53 | extracted array | loop_offset, skew +1 |
@@ -86,7 +86,7 @@ stability, start-up and a noise estimate.
 | Sequencer router violations | 0 | 0 | | | logic | seq_flow |
 
 The residual stretch target of 25 nA is met at every corner, on transistors
-and over the mismatch set. Five of the project's own rows are not met and
+and over the mismatch set. Four of the project's own rows are not met and
 stand in signoff/pending with their figures. The largest device voltage at
 fast in the whole channel (3.603 V), in the onset bench (3.604 V) and in the
 level shifter (3.635 V) are overshoots of a few millivolts past a rail for
@@ -94,9 +94,8 @@ about a nanosecond at VDDH = 3.6 V, out of reach after three recorded
 attempts each (doc/records). The model's first pair after a code step
 reaches 110.3 nA at slow, since the model carries the SC step's change with
 the integrators' level (doc/failures.rst, entry 42). The transistor code
-step at typical agrees with the model within 4.70 nA on sample 1, and on
-sample 2 the whole channel's operating point fails from that sample's start
-state.
+step at typical agrees with the model within 4.70 nA on sample 1 and 5.57 nA
+on sample 2, pair by pair from the first.
 
 The drawn array alone has its own configuration, signoff/botquil_dac_array,
 which ended SIGNOFF PASS in the same run: zero DRC errors, LVS matching 64
@@ -127,14 +126,16 @@ typical, skew +1.
 | Commit 1e86e49 | 394 | signoff run in .ci/run, 2026-12-23 |
 | Commit eb0c76d | 356 | signoff run in .ci/run, 2026-12-23 |
 | Commit aaf99ae, pads on EA and EB, event clock | 374 | signoff run in .ci/run, 2026-12-23 |
-| Commit 6a4b762 | 353 | signoff run in .ci/run, 2026-12-23 |
+| Commit 25893a4 | 353 | signoff run in .ci/run, 2026-12-23 |
 
 The pads and their lead capacitance made the channel stiffer, and the event
 clock, whose breakpoints replace a clock source's edges, took back what they
 cost (249 s against 356 s in one session of signoff sim runs, before the
 reset through two dark periods was added). Every loop run of the last CI run
-took 329 to 362 CPU s for the channel. The whole of .ci/run on commit 6a4b762
-took 1,463 s of wall time and 155.1 CPU minutes, under the 200 CPU minutes
+took 328 to 362 CPU s for the channel, except loop_step's sample 2, which took
+432 s because its operating point is found only by the second, non-KLU run
+(doc/failures.rst, entry 44). The whole of .ci/run on commit 25893a4 took
+1,456 s of wall time and 164.6 CPU minutes, under the 200 CPU minutes
 that a 2-core machine can spend within its 120-minute limit. The model
 bench's block decks take about 80 CPU s a run, and a loop bench takes the
 block figures of its corner and seed from the first bench that ran the decks
@@ -144,7 +145,7 @@ model run in each of the 14 loop runs.
 ### 2.2 Crossings
 
 The short block benches ran at the four crossings of the specification's
-ranges in signoff/botquil_crossings (same run, commit 6a4b762). slow_cold_high is ss, 3.6 V,
+ranges in signoff/botquil_crossings (same run, commit 25893a4). slow_cold_high is ss, 3.6 V,
 VDDL 1.08 V, -20 C with wcs passives; fast_hot_low is ff, 3.0 V, 85 C with
 bcs passives; ss_bcs is ss, 3.0 V, -20 C with bcs passives; ff_wcs is ff,
 3.6 V, 85 C with wcs passives. The table below gives the worst figure of each
@@ -269,4 +270,4 @@ sequencer's pins and settings are given in the datasheet.
 | tools/ | schematic placer and the datasheet's plot script |
 | tests/ | pytest tests, in tests/cases the block checks and logs written here, in tests/cases/faults the planted faults |
 | signoff/ | sign-off configurations (channel, drawn array, crossings), the copies of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design failures and plots (generated by tools/plots.py, and the layout view by layout/botquil_dac_array.py --png) |
+| doc/ | datasheet, design review, design failures, the records of rows out of reach (doc/records) and plots (generated by tools/plots.py, and the layout view by layout/botquil_dac_array.py --png) |
