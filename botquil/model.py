@@ -19,7 +19,6 @@ decks instead of running them again.
 import fcntl
 import hashlib
 import json
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -90,9 +89,8 @@ def check_log(log, name):
 
 
 def deck_body(name, **values):
-    """A deck of benches/ for a command bench: no title line, $ROOT and $PDK_ROOT filled in."""
+    """A deck of benches/ for a command bench: no title line, $ROOT filled in."""
     body = bench.bench_body(ROOT / f"benches/{name}.sp").replace("$ROOT", str(ROOT))
-    body = body.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
     return bench.with_params(body, **values) if values else body
 
 
