@@ -110,8 +110,8 @@ control inputs are driven by the sequencer through kit buffers.
      - SC integrator controls
 
 The sequencer, rtl/botquil_seq.sv, has the pins below. Its settings are
-static inputs, taken at the start of a period (cycle 0) together with CODE,
-STIM_EN and LOOP_EN.
+static inputs, taken at the start of a period (cycle 0) together with CODE
+and STIM_EN. LOOP_EN is read on the edge that starts cycle RESET_CYCLES + 1.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,8 @@ STIM_EN and LOOP_EN.
    * - LOOP_EN
      - in
      -
-     - charge balancing on when high; low holds Cf shorted (HOLD_CLR)
+     - charge balancing on when high on the edge that starts cycle
+       RESET_CYCLES + 1; low there holds Cf shorted (HOLD_CLR)
    * - LEAD
      - in
      - 0
@@ -359,7 +360,7 @@ The table below holds every requirement of the specification.
    * - Full-scale error into 5 kOhm and the electrode against a short, 3.0 V, -20 C (%)
      - 2
      -
-     - 0.0022
+     - 0.0065
      -
      - extracted array
      - compliance
@@ -619,7 +620,7 @@ at every corner and then the model. The worst residual is 14.82 nA (slow,
 seed 9), and the DC drift across Cw after 1000 periods is at most 15.3 mV.
 The DAC's INL and DNL over the same seeds come from the extracted array
 alone (dac_lin), and the whole DAC with its cascodes and bias (dac_full)
-gives 0.082 and 0.164 LSB at worst.
+gives 0.071 and 0.101 LSB at worst (slow, seed 4).
 
 .. image:: plots/residual_seeds.png
    :alt: Residual over the mismatch seeds at each corner, model

@@ -374,3 +374,10 @@ row of signoff/pending that holds it.
        event, which removes the analog clock's time steps, so a loop run with
        the pads takes less than before without them.
      - channel_cpu_s; the CPU total printed by .ci/run.
+   * - 68
+     - Pin table: LOOP_EN taken at cycle 0, while the sequencer reads it at
+       cycle RESET_CYCLES + 1.
+     - minor
+     - Text corrected, RTL unchanged. The finding's open items and kT/C
+       wording are not part of this change.
+     - Datasheet section 3.
