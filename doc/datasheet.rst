@@ -402,6 +402,7 @@ The table below holds every requirement of the specification.
 
 The specification states the supply current and the agreement of model and
 transistors at typical. They are met at slow and fast as well.
+The full-scale error is from the CI run of commit ffc2e16 (2026-12-24).
 
 6.2 Loop and channel
 --------------------
@@ -620,7 +621,7 @@ at every corner and then the model. The worst residual is 14.82 nA (slow,
 seed 9), and the DC drift across Cw after 1000 periods is at most 15.3 mV.
 The DAC's INL and DNL over the same seeds come from the extracted array
 alone (dac_lin), and the whole DAC with its cascodes and bias (dac_full)
-gives 0.071 and 0.101 LSB at worst (slow, seed 4).
+gives 0.071 and 0.101 LSB at worst (slow, seed 4, CI run of commit ffc2e16).
 
 .. image:: plots/residual_seeds.png
    :alt: Residual over the mismatch seeds at each corner, model
